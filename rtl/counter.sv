@@ -1,0 +1,77 @@
+// =============================================================================
+// counter.sv                          frame-gated spike counter, Gray crossing
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module counter #(
+    parameter int GRAY_BITS  = 16,
+    parameter int COUNT_BITS = 10
+) (
+    input  logic                  spike,
+    input  logic                  frame,
+    input  logic                  rst_n,
+    output logic [COUNT_BITS-1:0] count,
+    output logic                  ovf
+);
+
+  // ---------------------------------------------------------------------------
+  // Spike domain
+  // ---------------------------------------------------------------------------
+
+  logic [GRAY_BITS-1:0] spike_binary;
+  logic [GRAY_BITS-1:0] spike_gray;
+  logic [GRAY_BITS-1:0] spike_binary_next;
+
+  assign spike_binary_next = spike_binary + 1'b1;
+
+  always_ff @(posedge spike or negedge rst_n) begin
+    if (!rst_n) begin
+      spike_binary <= '0;
+      spike_gray   <= '0;
+    end else begin
+      spike_binary <= spike_binary_next;
+      spike_gray   <= spike_binary_next ^ (spike_binary_next >> 1);
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Frame domain
+  // ---------------------------------------------------------------------------
+  // The Gray value changes one bit a spike, so a capture that meets a spike
+  // edge settles to either neighbour. It is given one whole frame to settle
+  // before it is decoded, which is why a frame's count appears one frame late.
+
+  localparam logic [GRAY_BITS-1:0] FULL_SCALE = GRAY_BITS'((1 << COUNT_BITS) - 1);
+
+  logic [GRAY_BITS-1:0] captured_gray;
+  logic [GRAY_BITS-1:0] captured_binary;
+  logic [GRAY_BITS-1:0] previous_binary;
+  logic [GRAY_BITS-1:0] difference;
+
+  for (genvar bit_index = 0; bit_index < GRAY_BITS; bit_index++) begin : gray_decode
+    assign captured_binary[bit_index] = ^(captured_gray >> bit_index);
+  end
+
+  assign difference = captured_binary - previous_binary;
+
+  always_ff @(posedge frame or negedge rst_n) begin
+    if (!rst_n) begin
+      captured_gray   <= '0;
+      previous_binary <= '0;
+      count           <= '0;
+      ovf             <= 1'b0;
+    end else begin
+      captured_gray   <= spike_gray;
+      previous_binary <= captured_binary;
+      if (difference > FULL_SCALE) begin
+        count <= FULL_SCALE[COUNT_BITS-1:0];
+        ovf   <= 1'b1;
+      end else begin
+        count <= difference[COUNT_BITS-1:0];
+        ovf   <= 1'b0;
+      end
+    end
+  end
+
+endmodule
