@@ -1,0 +1,75 @@
+* ==============================================================================
+* capbank.spice                 switched integration capacitors and isolation
+* ==============================================================================
+
+.subckt capbank IIN INN OUT VREF RANGE RST RSTB ISO ISOB VDD VSS
+
+* range complement
+XMinvp    rangeb       RANGE    VDD          VDD   sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMinvn    rangeb       RANGE    VSS          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ------------------------------------------------------------------------------
+* Isolation switch
+* ------------------------------------------------------------------------------
+
+* The half-size dummy takes back on INN what the switch gives at each edge, so
+* the charge of a whole pulse cancels on the summing node.
+XMiso     INN          ISOB     IIN          VSS   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMisod    INN          ISO      INN          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ------------------------------------------------------------------------------
+* Unit 0, always across the amplifier
+* ------------------------------------------------------------------------------
+
+XC0       INN          OUT      cap_cmim w=12.86u l=12.86u
+
+* reset switch, 9 kohm at ss_cold, and its dummy
+XMrst0    OUT          RST      INN          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMdum0    INN          RSTB     INN          VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+
+* ------------------------------------------------------------------------------
+* Units 1 to 7, range H only
+* ------------------------------------------------------------------------------
+
+XC1       top          bottom   cap_cmim w=12.86u l=12.86u
+XC2       top          bottom   cap_cmim w=12.86u l=12.86u
+XC3       top          bottom   cap_cmim w=12.86u l=12.86u
+XC4       top          bottom   cap_cmim w=12.86u l=12.86u
+XC5       top          bottom   cap_cmim w=12.86u l=12.86u
+XC6       top          bottom   cap_cmim w=12.86u l=12.86u
+XC7       top          bottom   cap_cmim w=12.86u l=12.86u
+
+* own reset switch and dummy a unit
+XMrst1    bottom       RST      top          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMdum1    top          RSTB     top          VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XMrst2    bottom       RST      top          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMdum2    top          RSTB     top          VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XMrst3    bottom       RST      top          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMdum3    top          RSTB     top          VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XMrst4    bottom       RST      top          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMdum4    top          RSTB     top          VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XMrst5    bottom       RST      top          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMdum5    top          RSTB     top          VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XMrst6    bottom       RST      top          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMdum6    top          RSTB     top          VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XMrst7    bottom       RST      top          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMdum7    top          RSTB     top          VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+
+* top plates to the summing node
+XMtop     INN          RANGE    top          VSS   sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Bottom plates to OUT through a transmission gate, 4 kohm at worst. The pmos
+* well sits on OUT to lower its threshold where OUT nears 0.5 V at ss_cold.
+XMbotn    OUT          RANGE    bottom       VSS   sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMbotp    OUT          rangeb   bottom       OUT   sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* Both plates park at VREF in range L, so no charge of the idle units reaches
+* the summing node or OUT at a reset.
+XMparkt   top          rangeb   VREF         VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMparkb   bottom       rangeb   VREF         VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* plate wiring
+XCwt      top          VSS      cparasitic c=5f
+XCwb      bottom       VSS      cparasitic c=20f
+
+.ends capbank

@@ -1,0 +1,75 @@
+* ==============================================================================
+* ota.spice                     two-stage folded-cascode OTA with reset boost
+* ==============================================================================
+
+.subckt ota VDD VSS INP INN OUT BOOST NB PB NC PC
+
+* ------------------------------------------------------------------------------
+* First stage
+* ------------------------------------------------------------------------------
+
+* tail, six units on PB
+XMtail    tail         PB       VDD          VDD   sg13_lv_pmos w=12u l=2u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+
+* input pair in its own well, 4 um2 a device for offset
+XMinp     fold_stage   INP      tail         tail  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMinn     fold_mirror  INN      tail         tail  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* fold sinks, 12 um2 a device for offset
+XMsinkm   fold_mirror  NB       VSS          VSS   sg13_lv_nmos w=6u l=2u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMsinks   fold_stage   NB       VSS          VSS   sg13_lv_nmos w=6u l=2u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+
+* nmos cascodes
+XMcasnm   mirror       NC       fold_mirror  VSS   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMcasns   stage        NC       fold_stage   VSS   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* pmos cascodes
+XMcaspm   mirror       PC       load_mirror  VDD   sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMcasps   stage        PC       load_stage   VDD   sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* mirror loads
+XMloadm   load_mirror  mirror   VDD          VDD   sg13_lv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+XMloads   load_stage   mirror   VDD          VDD   sg13_lv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+
+* ------------------------------------------------------------------------------
+* Output stage
+* ------------------------------------------------------------------------------
+
+* source, short for a high second pole
+XMout     OUT          stage    VDD          VDD   sg13_lv_pmos w=6u l=1u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+
+* cascoded sink, six units
+XMcasno   OUT          NC       sink_cascode VSS   sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMsinko   sink_cascode NB       VSS          VSS   sg13_lv_nmos w=6u l=2u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+
+* The capacitor returns to the cascode source, not to the gate of XMout, so the
+* gate follows VDD above the loop bandwidth and supply ripple stays off OUT.
+XCc      fold_stage   OUT      cap_cmim w=13u l=13u
+
+* ------------------------------------------------------------------------------
+* Reset boost
+* ------------------------------------------------------------------------------
+
+* boost complement
+XMinvp    boostb       BOOST    VDD          VDD   sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMinvn    boostb       BOOST    VSS          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Every boost switch sits at the source, so the boost devices keep their drains
+* on the amplifier and switching shares no charge with OUT or the folds.
+
+* tail boost, five units
+XMbtail   tail         PB       tail_boost   VDD   sg13_lv_pmos w=10u l=2u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
+XMswtail  tail_boost   boostb   VDD          VDD   sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Each fold sink gains twelve units, more than half the tail boost, so the
+* cascodes and the mirror carry more current while the boost is on.
+XMbsinkm  fold_mirror  NB       sink_mirror  VSS   sg13_lv_nmos w=12u l=2u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
+XMswm     sink_mirror  BOOST    VSS          VSS   sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMbsinks  fold_stage   NB       sink_stage   VSS   sg13_lv_nmos w=12u l=2u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
+XMsws     sink_stage   BOOST    VSS          VSS   sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* output sink boost, twenty-five units to pull OUT back to VREF
+XMbsinko  OUT          NB       sink_out     VSS   sg13_lv_nmos w=25u l=2u ng=25 as=4.9p ad=4.9p ps=35.8u pd=35.8u
+XMswo     sink_out     BOOST    VSS          VSS   sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+.ends ota
