@@ -65,6 +65,19 @@ def rising_edges(time, value, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def falling_edges(time, value, threshold):
+    """Times at which value falls through threshold, linearly interpolated."""
+    return rising_edges(time, -np.asarray(value, dtype=float), -threshold)
+
+
+def value_at(time, value, instant):
+    """Value linearly interpolated at one instant inside the record."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= instant <= time[-1]:
+        raise MeasurementError(f"{instant:.4e} s is outside the record")
+    return float(np.interp(instant, time, value))
+
+
 def mean_period(edges, spikes=10):
     """Mean period over the last `spikes` periods of a list of edge times."""
     edges = np.asarray(edges, dtype=float)

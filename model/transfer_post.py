@@ -4,7 +4,9 @@
 """Figures of the transfer bench from its spike waveforms.
 
 The bench writes one file a run, transfer_<range>_<current in nA>.txt, holding
-the SPIKE waveform. Each rate is 1/period over the last ten spikes.
+SPIKE, the summing node, OUT, RST and VREF. Each rate is 1/period over the
+last ten spikes. The residues are read at the last falling edge of RST, and
+the virtual ground halfway between the last two spikes.
 """
 
 import glob
@@ -18,16 +20,35 @@ FULL_SCALE = {"l": 100e-9, "h": 800e-9}
 RUN_NAME = re.compile(r"transfer_([lh])_(\d+)\.txt$")
 
 
+COLUMNS = 5
+
+
+def read_run(path, vdd):
+    """Rate, residues and virtual ground of one run."""
+    table = measure.read_table(path, COLUMNS)
+    time, spike, summing, out, reset, reference = table.T
+    edges = measure.rising_edges(time, spike, vdd / 2)
+    period = measure.mean_period(edges, spikes=10)
+    reset_end = measure.falling_edges(time, reset, vdd / 2)
+    if reset_end.size == 0:
+        raise measure.MeasurementError(f"{path}: RST never falls")
+    end = reset_end[-1]
+    middle = 0.5 * (edges[-2] + edges[-1])
+    return {
+        "rate": 1.0 / period,
+        "summing_residue": measure.value_at(time, summing - reference, end),
+        "cint_residue": measure.value_at(time, out - summing, end),
+        "virtual_ground": measure.value_at(time, summing - reference, middle),
+    }
+
+
 def rates_by_range(folder, vdd):
     runs = {"l": [], "h": []}
     for path in sorted(glob.glob(os.path.join(folder, "transfer_*.txt"))):
         match = RUN_NAME.search(path)
         if not match:
             raise measure.MeasurementError(f"{path}: name is not transfer_<range>_<nA>.txt")
-        table = measure.read_table(path, 1)
-        edges = measure.rising_edges(table[:, 0], table[:, 1], vdd / 2)
-        period = measure.mean_period(edges, spikes=10)
-        runs[match.group(1)].append((float(match.group(2)) * 1e-9, 1.0 / period))
+        runs[match.group(1)].append((float(match.group(2)) * 1e-9, read_run(path, vdd)))
     for name, points in runs.items():
         if len(points) != 5:
             raise measure.MeasurementError(f"range {name}: {len(points)} runs, expected 5")
@@ -41,11 +62,18 @@ def figures(folder, vdd):
     full_scale = {}
     for name, points in runs.items():
         currents = [current for current, _ in points]
-        rates = [rate for _, rate in points]
+        rates = [run["rate"] for _, run in points]
         result[f"linearity_{name}_pct"] = measure.linearity_pct(
             currents, rates, FULL_SCALE[name])
         full_scale[name] = measure.full_scale_current(currents, rates)
         result[f"full_scale_{name}_na"] = full_scale[name] * 1e9
+
+        current, middle = points[2]
+        result[f"packet_{name}_fc"] = current / middle["rate"] * 1e15
+        result[f"residue_summing_{name}_mv"] = middle["summing_residue"] * 1e3
+        result[f"residue_cint_{name}_mv"] = middle["cint_residue"] * 1e3
+        result[f"virtual_ground_shift_{name}_mv"] = (
+            points[-1][1]["virtual_ground"] - points[0][1]["virtual_ground"]) * 1e3
     result["fs_ratio"] = full_scale["h"] / full_scale["l"]
     return result
 

@@ -123,3 +123,14 @@ def test_short_row_fails(tmp_path):
     path.write_text(" 0 1 0 2\n 1e-9 3\n")
     with pytest.raises(measure.MeasurementError):
         measure.read_table(str(path), 2)
+
+
+def test_falling_edge_is_not_the_rising_one():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert measure.falling_edges(time, value, 0.25) == pytest.approx([2.75])
+
+
+def test_value_outside_the_record_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.value_at([0.0, 1.0], [0.0, 1.0], 2.0)

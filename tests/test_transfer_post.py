@@ -10,12 +10,20 @@ from model import measure, transfer_post
 VDD = 1.2
 
 
-def write_spikes(folder, name, current, cint, step=2e-9):
+def write_spikes(folder, name, current, cint, step=2e-9, summing_offset=0.0):
+    """SPIKE and RST high for the last tenth of each period, OUT a ramp."""
     period = cint * 0.4 / current
     time = np.arange(0, 12.5 * period, step)
-    value = np.where((time % period) > 0.9 * period, VDD, 0.0)
+    phase = (time % period) / period
+    spike = np.where(phase > 0.9, VDD, 0.0)
+    reference = np.full_like(time, 0.35)
+    summing = reference + summing_offset
+    out = np.where(phase > 0.9, summing, summing + 0.4 * phase / 0.9)
+    columns = (spike, summing, out, spike, reference)
     path = folder / f"transfer_{name}_{round(current * 1e9)}.txt"
-    path.write_text("".join(f"{t:.12e} {v:.4e}\n" for t, v in zip(time, value)))
+    path.write_text("".join(
+        " ".join(f"{t:.12e} {column[row]:.6e}" for column in columns) + "\n"
+        for row, t in enumerate(time)))
 
 
 def write_ranges(folder, cint_high=2e-12):
@@ -38,6 +46,23 @@ def test_larger_high_range_capacitor_raises_the_ratio(tmp_path):
     assert result["fs_ratio"] == pytest.approx(8.4, rel=2e-3)
 
 
+def test_packet_charge_is_cint_times_swing(tmp_path):
+    write_ranges(tmp_path)
+    result = transfer_post.figures(str(tmp_path), VDD)
+    assert result["packet_l_fc"] == pytest.approx(100, rel=2e-3)
+    assert result["packet_h_fc"] == pytest.approx(800, rel=2e-3)
+    assert abs(result["residue_cint_l_mv"]) < 0.01
+
+
+def test_summing_node_above_reference_reads_positive(tmp_path):
+    for fraction in (10, 30, 50, 70, 90):
+        write_spikes(tmp_path, "l", fraction * 1e-9, 250e-15, summing_offset=2e-3)
+        write_spikes(tmp_path, "h", 8 * fraction * 1e-9, 2e-12, step=4e-9)
+    result = transfer_post.figures(str(tmp_path), VDD)
+    assert result["residue_summing_l_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert result["residue_summing_h_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
 def test_missing_run_fails(tmp_path):
     write_ranges(tmp_path)
     (tmp_path / "transfer_h_400.txt").unlink()
@@ -47,6 +72,7 @@ def test_missing_run_fails(tmp_path):
 
 def test_run_without_spikes_fails(tmp_path):
     write_ranges(tmp_path)
-    (tmp_path / "transfer_l_50.txt").write_text("0 0\n1e-6 0\n2e-6 0\n")
+    (tmp_path / "transfer_l_50.txt").write_text("".join(
+        f"{t} 0 {t} 0.35 {t} 0.35 {t} 0 {t} 0.35\n" for t in (0, 1e-6, 2e-6)))
     with pytest.raises(measure.MeasurementError):
         transfer_post.figures(str(tmp_path), VDD)
