@@ -1,0 +1,132 @@
+comparator delay, dynamic tail current and one-shot timing of the spike core
+* ==============================================================================
+* comparator.sp                      comparator delay and one-shot timing
+* ==============================================================================
+
+.include $ROOT/cells/core.spice
+
+.param vth=0.75
+
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+* The core has a supply of its own, so its current is read apart from the bias.
+* With the one-shot idle that current is the comparator's and the one-shot's
+* leakage.
+
+Vbias     vdd_bias  0  {vdd}
+Vcore     vdd_core  0  {vdd}
+Xbias     vdd_bias 0 nb pb nc pc  bias
+
+* ------------------------------------------------------------------------------
+* Inputs
+* ------------------------------------------------------------------------------
+* INP rests at 0.35 V, waits at VTH - 100 mV, steps to VTH + 10 mV and is
+* released after three one-shot periods. Two full-scale ramps of range L
+* follow (0.4 V/us), each dropped back to 0.35 V 10 ns after VTH as the reset
+* would.
+
+Vinp      inp_source 0  pwl(0 0.35  2u 0.35  2.001u {vth-0.1}  3u {vth-0.1}
++                          3.001u {vth+0.01}  3.5u {vth+0.01}  3.501u 0.35
++                          3.6u 0.35  4.61u {vth+0.004}  4.615u 0.35
++                          5.615u {vth}  5.625u {vth+0.004}  5.63u 0.35)
+Rinp      inp_source inp  1k
+Vinn      inn_source 0  {vth}
+Rinn      inn_source inn  5k
+
+Xcore     vdd_core 0 inp inn spike rst rstb iso isob boost nb  core
+
+* ------------------------------------------------------------------------------
+* Loads
+* ------------------------------------------------------------------------------
+* eight reset switches with the range switches, the isolation switch, two
+* OTA gates and a counter input
+
+Crst      rst    0  30f
+Crstb     rstb   0  30f
+Ciso      iso    0  10f
+Cisob     isob   0  10f
+Cboost    boost  0  5f
+Cspike    spike  0  5f
+
+.control
+set num_threads=1
+save inp inn_source vdd_core rst iso xcore.decision i(vcore)
+tran 1n 5.7u
+
+let supply = -i(vcore)
+meas tran supply_level avg v(vdd_core) from=0 to=1u
+meas tran threshold    avg v(inn_source) from=0 to=1u
+let half = supply_level/2
+
+* ------------------------------------------------------------------------------
+* Measures
+* ------------------------------------------------------------------------------
+* Each measure starts from -1 and keeps it if it fails.
+
+let rest = -1
+let boosted = -1
+let cross_step = -1
+let fire_step = -1
+let iso_rise = -1
+let rst_rise = -1
+let rst_fall = -1
+let iso_fall = -1
+let rst_second = -1
+let rst_third = -1
+let cross_ramp = -1
+let fire_ramp = -1
+let charge = -1
+meas tran rest       avg supply from=1.5u to=2u
+meas tran boosted    avg supply from=2.5u to=3u
+meas tran cross_step when v(inp)=$&threshold rise=1 from=2.9u
+meas tran fire_step  when v(xcore.decision)=$&half rise=1 from=2.9u
+meas tran iso_rise   when v(iso)=$&half rise=1 from=2.9u
+meas tran rst_rise   when v(rst)=$&half rise=1 from=2.9u
+meas tran rst_fall   when v(rst)=$&half fall=1 from=2.9u
+meas tran iso_fall   when v(iso)=$&half fall=1 from=2.9u
+meas tran rst_second when v(rst)=$&half rise=2 from=2.9u
+meas tran rst_third  when v(rst)=$&half rise=3 from=2.9u
+meas tran cross_ramp when v(inp)=$&threshold rise=1 from=5u
+meas tran fire_ramp  when v(xcore.decision)=$&half rise=1 from=5u
+meas tran charge     integ supply from=4.615u to=5.63u
+
+let failed = 0
+foreach name rest boosted cross_step fire_step iso_rise rst_rise rst_fall iso_fall rst_second rst_third cross_ramp fire_ramp charge
+  if $name < 0
+    echo "measure $name failed: the comparator or the one-shot did not switch"
+    let failed = 1
+  end
+end
+if failed > 0
+  quit 1
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
+let delay_ns      = (fire_step - cross_step)*1e9
+let ramp_delay_ns = (fire_ramp - cross_ramp)*1e9
+let rest_ua       = rest*1e6
+let boost_ua      = boosted*1e6
+let pulse_ns      = (rst_fall - rst_rise)*1e9
+let gap_rise_ns   = (rst_rise - iso_rise)*1e9
+let gap_fall_ns   = (iso_fall - rst_fall)*1e9
+let iso_delay_ns  = (iso_rise - fire_step)*1e9
+let refire_ns     = (rst_third - rst_second)*1e9
+let mean_ua       = charge/1.015e-6*1e6
+
+echo "delay_ns = $&delay_ns"
+echo "ramp_delay_ns = $&ramp_delay_ns"
+echo "rest_ua = $&rest_ua"
+echo "boost_ua = $&boost_ua"
+echo "pulse_ns = $&pulse_ns"
+echo "gap_rise_ns = $&gap_rise_ns"
+echo "gap_fall_ns = $&gap_fall_ns"
+echo "iso_delay_ns = $&iso_delay_ns"
+echo "refire_ns = $&refire_ns"
+echo "mean_ua = $&mean_ua"
+.endc
+
+.end
