@@ -3,209 +3,229 @@ CTIA loop gain by double injection at the OTA output
 * loop.sp                       CTIA phase margin in ranges L, H and reset
 * ==============================================================================
 * The loop is opened between the OTA output (oa) and the bank and comparator
-* (ob) by a series voltage and a shunt current injection in two identical
-* copies. Middlebrook's result T = (Tv*Ti - 1)/(Tv + Ti + 2) then holds with
-* both sides loaded as in the pixel. The copies are built from ota and capbank
-* with the wire loads of ctia, because ctia closes the loop inside itself.
+* (ob) by a series voltage and a shunt current injection, in two runs on the
+* same operating point. Middlebrook's result T = (Tv*Ti - 1)/(Tv + Ti + 2) then
+* holds with both sides loaded as in the pixel. The integrator is built from
+* ota and capbank with the wire loads of ctia, because ctia closes the loop
+* inside itself.
+*
+* Each case is a small circuit of its own, chosen by the parameters below and
+* solved alone: an operating point that holds two copies or more, each with
+* its own bias cell, does not converge at ss_cold.
+
+.param measure_gain=0 range_level=0 reset_level=0 isense=50n
+.param vinject=1 iinject=0
+
+Vdd       vdd          0            {vdd}
+
+.if (measure_gain == 0)
 
 * ------------------------------------------------------------------------------
-* One integrator with its own bias, sensor capacitance and comparator input
+* Logic levels
 * ------------------------------------------------------------------------------
 
-.subckt half vdd oa ob inn iin range rst rstb iso isob boost
+Vrange    range        0            {vdd*range_level}
+Vrst      rst          0            {vdd*reset_level}
+Vrstb     rstb         0            {vdd*(1 - reset_level)}
+Viso      iso          0            {vdd*reset_level}
+Visob     isob         0            {vdd*(1 - reset_level)}
+Vboost    boost        0            {vdd*reset_level}
+
+* ------------------------------------------------------------------------------
+* Integrator with its own bias, sensor capacitance and comparator input
+* ------------------------------------------------------------------------------
+
 Xbias     vdd 0 nb pb nc pc bias
-Vref      vref_source 0 0.35
-Rref      vref_source vref 5k
-Vth       vth_source 0 0.75
-Rth       vth_source vth 5k
+Vref      vref_source  0            0.35
+Rref      vref_source  vref         5k
+Vth       vth_source   0            0.75
+Rth       vth_source   vth          5k
 
 Xota      vdd 0 vref inn oa boost nb pb nc pc ota
 Xbank     iin inn ob vref range rst rstb iso isob vdd 0 capbank
-XCwi      inn 0 cparasitic c=40f
-XCwo      ob  0 cparasitic c=10f
-XCwnb     nb  0 cparasitic c=5f
-XCwpb     pb  0 cparasitic c=5f
-XCwnc     nc  0 cparasitic c=5f
-XCwpc     pc  0 cparasitic c=5f
+XCwi      inn          0            cparasitic c=40f
+XCwo      ob           0            cparasitic c=10f
+XCwnb     nb           0            cparasitic c=5f
+XCwpb     pb           0            cparasitic c=5f
+XCwnc     nc           0            cparasitic c=5f
+XCwpc     pc           0            cparasitic c=5f
 
 * comparator input pair replica
 XMc1      vdd ob  ctail 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMc2      vdd vth ctail 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Ictail    ctail 0 0.4u
+Ictail    ctail        0            0.4u
 
 * sensor capacitance
-Cs        iin 0 5p
-.ends half
+Cs        iin          0            5p
+
+* injection
+Vinject   ob           oa           dc 0 ac {vinject}
+Iinject   0            ob           dc 0 ac {iinject}
+
+.if (reset_level == 0)
 
 * ------------------------------------------------------------------------------
-* Supply and logic levels
-* ------------------------------------------------------------------------------
-
-Vdd       vdd 0 {vdd}
-Vhigh     high 0 {vdd}
-Vlow      low 0 0
-
-* ------------------------------------------------------------------------------
-* Range L and range H at half scale, isolation switch closed
+* Range L or H, isolation switch closed
 * ------------------------------------------------------------------------------
 * A 0.2 V source behind a huge inductor carries the sensor current from OUT to
 * the summing node at DC, so OUT rests mid-ramp. It is open above 1 Hz.
 
-Xlv       vdd oa_lv ob_lv inn_lv iin_lv low low high low high low half
-Vinj_lv   ob_lv oa_lv dc 0 ac 1
-Iinj_lv   0 ob_lv dc 0 ac 0
-Vdc_lv    ob_lv dc_lv 0.2
-Ldc_lv    dc_lv inn_lv 1e9
-Isens_lv  iin_lv 0 50n
+Vhold     ob           hold         0.2
+Lhold     hold         inn          1e9
+Isens     iin          0            {isense}
 
-Xli       vdd oa_li ob_li inn_li iin_li low low high low high low half
-Vinj_li   ob_li oa_li dc 0 ac 0
-Iinj_li   0 ob_li dc 0 ac 1
-Vdc_li    ob_li dc_li 0.2
-Ldc_li    dc_li inn_li 1e9
-Isens_li  iin_li 0 50n
-
-Xhv       vdd oa_hv ob_hv inn_hv iin_hv high low high low high low half
-Vinj_hv   ob_hv oa_hv dc 0 ac 1
-Iinj_hv   0 ob_hv dc 0 ac 0
-Vdc_hv    ob_hv dc_hv 0.2
-Ldc_hv    dc_hv inn_hv 1e9
-Isens_hv  iin_hv 0 400n
-
-Xhi       vdd oa_hi ob_hi inn_hi iin_hi high low high low high low half
-Vinj_hi   ob_hi oa_hi dc 0 ac 0
-Iinj_hi   0 ob_hi dc 0 ac 1
-Vdc_hi    ob_hi dc_hi 0.2
-Ldc_hi    dc_hi inn_hi 1e9
-Isens_hi  iin_hi 0 400n
+.else
 
 * ------------------------------------------------------------------------------
-* Reset in both ranges, boost on, sensor isolated
+* Reset, boost on, sensor isolated
 * ------------------------------------------------------------------------------
 * The sensor node is held near VREF at DC, as it is during a short pulse.
 
-Xrlv      vdd oa_rlv ob_rlv inn_rlv iin_rlv low high low high low high half
-Vinj_rlv  ob_rlv oa_rlv dc 0 ac 1
-Iinj_rlv  0 ob_rlv dc 0 ac 0
-Vhold_rlv hold_rlv 0 0.35
-Lhold_rlv hold_rlv iin_rlv 1e9
+Vhold     hold         0            0.35
+Lhold     hold         iin          1e9
 
-Xrli      vdd oa_rli ob_rli inn_rli iin_rli low high low high low high half
-Vinj_rli  ob_rli oa_rli dc 0 ac 0
-Iinj_rli  0 ob_rli dc 0 ac 1
-Vhold_rli hold_rli 0 0.35
-Lhold_rli hold_rli iin_rli 1e9
+.endif
 
-Xrhv      vdd oa_rhv ob_rhv inn_rhv iin_rhv high high low high low high half
-Vinj_rhv  ob_rhv oa_rhv dc 0 ac 1
-Iinj_rhv  0 ob_rhv dc 0 ac 0
-Vhold_rhv hold_rhv 0 0.35
-Lhold_rhv hold_rhv iin_rhv 1e9
-
-Xrhi      vdd oa_rhi ob_rhi inn_rhi iin_rhi high high low high low high half
-Vinj_rhi  ob_rhi oa_rhi dc 0 ac 0
-Iinj_rhi  0 ob_rhi dc 0 ac 1
-Vhold_rhi hold_rhi 0 0.35
-Lhold_rhi hold_rhi iin_rhi 1e9
+.else
 
 * ------------------------------------------------------------------------------
 * Open-loop gain of the OTA at the range L operating point
 * ------------------------------------------------------------------------------
 
 Xbiasg    vdd 0 nbg pbg ncg pcg bias
-Vrefg     vrefg 0 0.35
-Xotag     vdd 0 vrefg inng outg low nbg pbg ncg pcg ota
-Vdcg      outg dcg 0.2
-Ldcg      dcg inng 1e9
-Cacg      inng acg 1
-Vacg      acg 0 dc 0 ac 1
-Iloadg    outg 0 50n
-Cloadg    outg 0 0.3p
+Vrefg     vrefg        0            0.35
+Xotag     vdd 0 vrefg inng outg 0 nbg pbg ncg pcg ota
+Vdcg      outg         dcg          0.2
+Ldcg      dcg          inng         1e9
+Cacg      inng         acg          1
+Vacg      acg          0            dc 0 ac 1
+Iloadg    outg         0            50n
+Cloadg    outg         0            0.3p
+
+.endif
 
 .control
 set num_threads=1
-save v(oa_lv) v(ob_lv) i(vinj_li) v(oa_hv) v(ob_hv) i(vinj_hi)
-+ v(oa_rlv) v(ob_rlv) i(vinj_rli) v(oa_rhv) v(ob_rhv) i(vinj_rhi) v(outg) v(inng)
+
+* ------------------------------------------------------------------------------
+* Loop gain, one case at a time
+* ------------------------------------------------------------------------------
+* A reset clears the saved vectors and a run opens a new plot, so each case
+* saves again, reads its voltage run through the plot's name and keeps its
+* results in variables.
+
+alterparam measure_gain = 0
+foreach index 1 2 3 4
+  if $index = 1
+    set case = l
+    alterparam range_level = 0
+    alterparam reset_level = 0
+    alterparam isense = 50n
+  end
+  if $index = 2
+    set case = h
+    alterparam range_level = 1
+    alterparam reset_level = 0
+    alterparam isense = 400n
+  end
+  if $index = 3
+    set case = reset_l
+    alterparam range_level = 0
+    alterparam reset_level = 1
+  end
+  if $index = 4
+    set case = reset_h
+    alterparam range_level = 1
+    alterparam reset_level = 1
+  end
+
+  * series voltage injection
+  alterparam vinject = 1
+  alterparam iinject = 0
+  reset
+  save v(oa) v(ob)
+  ac dec 40 0.1 1e9
+  let tv = -v(oa)/v(ob)
+  set voltage_plot = $curplot
+
+  * shunt current injection
+  alterparam vinject = 0
+  alterparam iinject = 1
+  reset
+  save i(vinject)
+  ac dec 40 0.1 1e9
+  let ti = i(vinject)/(1 - i(vinject))
+  let tv = {$voltage_plot}.tv
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_mag = mag(loop)
+  let loop_phase = 180/pi*cph(loop)
+
+  * A failed measure keeps its preset, which marks the case as failed.
+  let crossover = -1
+  let phase = 1000
+  meas ac crossover when loop_mag=1 fall=last
+  if crossover > 0
+    meas ac phase find loop_phase at=$&crossover
+  end
+  if phase < 1000
+    let margin = 180 + phase
+    set crossover_{$case} = "$&crossover"
+    set margin_{$case} = "$&margin"
+  else
+    echo "no unity crossing or no phase in case $case"
+    set failed = 1
+  end
+end
+
+* ------------------------------------------------------------------------------
+* Open-loop gain
+* ------------------------------------------------------------------------------
+
+alterparam measure_gain = 1
+reset
+save v(outg) v(inng)
 ac dec 40 0.1 1e9
-
-let tl = -v(oa_lv)/v(ob_lv)
-let il = i(vinj_li)/(1 - i(vinj_li))
-let loop_l = (tl*il - 1)/(tl + il + 2)
-let th = -v(oa_hv)/v(ob_hv)
-let ih = i(vinj_hi)/(1 - i(vinj_hi))
-let loop_h = (th*ih - 1)/(th + ih + 2)
-let trl = -v(oa_rlv)/v(ob_rlv)
-let irl = i(vinj_rli)/(1 - i(vinj_rli))
-let loop_rl = (trl*irl - 1)/(trl + irl + 2)
-let trh = -v(oa_rhv)/v(ob_rhv)
-let irh = i(vinj_rhi)/(1 - i(vinj_rhi))
-let loop_rh = (trh*irh - 1)/(trh + irh + 2)
-
-let mag_l  = mag(loop_l)
-let mag_h  = mag(loop_h)
-let mag_rl = mag(loop_rl)
-let mag_rh = mag(loop_rh)
-let ph_l  = 180/pi*cph(loop_l)
-let ph_h  = 180/pi*cph(loop_h)
-let ph_rl = 180/pi*cph(loop_rl)
-let ph_rh = 180/pi*cph(loop_rh)
-
-* A missing crossing leaves the preset, which no limit passes.
-let fc_l = -1
-let fc_h = -1
-let fc_rl = -1
-let fc_rh = -1
-meas ac fc_l  when mag_l=1  fall=last
-meas ac fc_h  when mag_h=1  fall=last
-meas ac fc_rl when mag_rl=1 fall=last
-meas ac fc_rh when mag_rh=1 fall=last
-
-let pm_l = -999
-let pm_h = -999
-let pm_rl = -999
-let pm_rh = -999
-if fc_l > 0
-  meas ac at_l find ph_l at=$&fc_l
-  let pm_l = 180 + at_l
-else
-  echo "no unity crossing in range L"
-end
-if fc_h > 0
-  meas ac at_h find ph_h at=$&fc_h
-  let pm_h = 180 + at_h
-else
-  echo "no unity crossing in range H"
-end
-if fc_rl > 0
-  meas ac at_rl find ph_rl at=$&fc_rl
-  let pm_rl = 180 + at_rl
-else
-  echo "no unity crossing in reset, range L"
-end
-if fc_rh > 0
-  meas ac at_rh find ph_rh at=$&fc_rh
-  let pm_rh = 180 + at_rh
-else
-  echo "no unity crossing in reset, range H"
-end
-let pm_reset = pm_rl
-if pm_rh < pm_rl
-  let pm_reset = pm_rh
-end
-
 let gain_db = db(mag(v(outg)/v(inng)))
-let dc_gain = -999
+let dc_gain = -1000
 meas ac dc_gain find gain_db at=0.1
+if dc_gain > -1000
+  set open_loop_gain = "$&dc_gain"
+else
+  echo "no open-loop gain"
+  set failed = 1
+end
 
-echo "crossover_l_hz = $&fc_l"
-echo "crossover_h_hz = $&fc_h"
-echo "crossover_reset_l_hz = $&fc_rl"
-echo "crossover_reset_h_hz = $&fc_rh"
-echo "pm_reset_l = $&pm_rl"
-echo "pm_reset_h = $&pm_rh"
-echo "pm_l_deg = $&pm_l"
-echo "pm_h_deg = $&pm_h"
-echo "pm_reset_deg = $&pm_reset"
-echo "dc_gain_db = $&dc_gain"
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+* Only figures whose measures ran are printed, and a failed case fails the run.
+
+if $?open_loop_gain
+  echo "dc_gain_db = $open_loop_gain"
+end
+if $?margin_l
+  echo "crossover_l_hz = $crossover_l"
+  echo "pm_l_deg = $margin_l"
+end
+if $?margin_h
+  echo "crossover_h_hz = $crossover_h"
+  echo "pm_h_deg = $margin_h"
+end
+if $?margin_reset_l
+  echo "crossover_reset_l_hz = $crossover_reset_l"
+  echo "pm_reset_l = $margin_reset_l"
+end
+if $?margin_reset_h
+  echo "crossover_reset_h_hz = $crossover_reset_h"
+  echo "pm_reset_h = $margin_reset_h"
+end
+if $?failed
+  quit 1
+end
+set margin_reset = $margin_reset_l
+if $margin_reset_h < $margin_reset_l
+  set margin_reset = $margin_reset_h
+end
+echo "pm_reset_deg = $margin_reset"
 .endc
 .end
