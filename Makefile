@@ -37,8 +37,11 @@ build/rtl/counter_cells.spice: build/rtl/counter_synth.json rtl/json_to_spice.py
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
+FRAME_RUN := build/signoff/pixel.sim.frame/spec/frame/tt
+
 frame: rtl
 	$(SIGNOFF) sim $(CONFIG) frame --corner tt
+	$(PYTHON) -m model.plot_frame $(FRAME_RUN)/frame_wave.txt build/frame_ramp.png
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)

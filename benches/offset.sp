@@ -1,0 +1,65 @@
+swing error of the integrator and comparator, one mismatch sample
+* ==============================================================================
+* offset.sp                          OTA offset in reset and comparator trip
+* ==============================================================================
+
+.include $ROOT/cells/ctia.spice
+.include $ROOT/cells/core.spice
+
+* ------------------------------------------------------------------------------
+* Supply, references and controls
+* ------------------------------------------------------------------------------
+
+Vdd       vdd      0        pwl(0 0 1u {vdd})
+Vhalf     half     0        pwl(0 0 1u {vdd/2})
+Vrefsrc   vref_src 0        0.35
+Rref      vref_src vref     1k
+Vthsrc    vth_src  0        0.75
+Rth       vth_src  vth      1k
+
+* integrator held in reset: ISO, RST and BOOST high, range L
+Vhigh     high     0        pwl(0 0 1u {vdd})
+Vlow      low      0        0
+
+* Comparator input from a bench integrator at 5 mV/us. It is held at 0.70 V
+* for 10 us and reset there by RST, as the pixel resets OUT, because a held
+* input would leave the one-shot firing again and again.
+Vstart    start    0        0.70
+Vhold     hold     0        pwl(0 {vdd} 10u {vdd} 10.001u 0)
+Cramp     inp      0        1p
+Iramp     0        inp      5n
+Shold     inp      start    hold     0        reset_switch
+Sreset    inp      start    rst      0        reset_switch
+.model    reset_switch sw(vt=0.6 vh=0.1 ron=1k roff=1e12)
+
+* ------------------------------------------------------------------------------
+* Blocks
+* ------------------------------------------------------------------------------
+
+Xbias     vdd 0 nb pb nc pc bias
+Csensor   iin      0        5p
+Xctia     vdd 0 iin vref out low high low high low high nb pb nc pc ctia
+Xcore     vdd 0 inp vth spike rst rstb iso isob boost nb core
+
+.control
+set num_threads=1
+save v(out) v(vref) v(inp) v(vth) v(xcore.decision) v(half)
+tran 5n 26u 0 50n
+
+meas tran ota_out   avg v(out)  from=8u to=10u
+meas tran reference avg v(vref) from=8u to=10u
+meas tran trip_time when v(xcore.decision)=v(half) rise=1 td=10u
+meas tran trip      find v(inp) at=trip_time
+meas tran threshold find v(vth) at=trip_time
+
+let ota_offset = ota_out - reference
+let comparator_offset = trip - threshold
+let swing_error = comparator_offset - ota_offset
+let ota_offset_mv = 1000 * ota_offset
+let comparator_offset_mv = 1000 * comparator_offset
+let swing_error_mv = 1000 * swing_error
+echo "ota_offset_mv = $&ota_offset_mv"
+echo "comparator_offset_mv = $&comparator_offset_mv"
+echo "swing_error_mv = $&swing_error_mv"
+.endc
+.end

@@ -1,0 +1,70 @@
+spike period under a square-wave ripple on the supply
+* ==============================================================================
+* supply.sp                          full-scale period with and without ripple
+* ==============================================================================
+
+.include $ROOT/cells/ctia.spice
+.include $ROOT/cells/core.spice
+.include $ROOT/cells/pixel.spice
+
+.param isense=100n rangesel=0 ripple=0 phase=0
+
+* ------------------------------------------------------------------------------
+* Supply with ripple
+* ------------------------------------------------------------------------------
+* 50 mVpp at 10 MHz with 1 ns edges. The start phase moves the ripple against
+* the spikes, so that the first and last crossings of the ten periods see
+* every part of the ripple.
+
+Vdd       vdd_dc   0        pwl(0 0 1u {vdd})
+Vripple   vdd      vdd_dc   pulse({-ripple/2} {ripple/2} {phase} 1n 1n 49n 100n)
+
+* ------------------------------------------------------------------------------
+* References, sensor and pixel
+* ------------------------------------------------------------------------------
+
+Vrefsrc   vref_src 0        0.35
+Rref      vref_src vref     1k
+Vthsrc    vth_src  0        0.75
+Rth       vth_src  vth      1k
+Vrange    range_src 0       dc {vdd*rangesel}
+Rrange    range_src range   1k
+
+Isensor   iin      0        dc {isense}
+Csensor   iin      0        5p
+Xpix      vdd 0 iin vref vth range spike pixel
+Cspike    spike    0        5f
+
+.control
+set num_threads=1
+save v(spike)
+
+foreach rangesel 0 1
+  alterparam rangesel = $rangesel
+  if $rangesel = 0
+    set name = l
+    alterparam isense = 100n
+  else
+    set name = h
+    alterparam isense = 800n
+  end
+
+  * clean run
+  alterparam ripple = 0
+  reset
+  tran 2n 16u 0 5n
+  wrdata supply_{$name}_clean.txt v(spike)
+
+  * eight phases over one ripple period
+  alterparam ripple = 50m
+  foreach step 0 1 2 3 4 5 6 7
+    let delay = $step * 12.5e-9
+    set value = "$&delay"
+    alterparam phase = {$value}
+    reset
+    tran 2n 16u 0 5n
+    wrdata supply_{$name}_phase{$step}.txt v(spike)
+  end
+end
+.endc
+.end
