@@ -37,7 +37,7 @@ Cspike    spike    0        5f
 
 .control
 set num_threads=1
-save v(spike)
+save v(spike) v(xpix.out)
 
 foreach rangesel 0 1
   alterparam rangesel = $rangesel
@@ -53,7 +53,7 @@ foreach rangesel 0 1
   alterparam ripple = 0
   reset
   tran 2n 16u 0 5n
-  wrdata supply_{$name}_clean.txt v(spike)
+  wrdata supply_{$name}_clean.txt v(spike) v(xpix.out)
 
   * eight phases over one ripple period
   alterparam ripple = 50m
@@ -63,7 +63,7 @@ foreach rangesel 0 1
     alterparam phase = {$value}
     reset
     tran 2n 16u 0 5n
-    wrdata supply_{$name}_phase{$step}.txt v(spike)
+    wrdata supply_{$name}_phase{$step}.txt v(spike) v(xpix.out)
   end
 end
 .endc

@@ -4,8 +4,11 @@
 """Figures of the supply bench from its spike waveforms.
 
 Each range has a clean run, supply_<range>_clean.txt, and ripple runs at
-several start phases, supply_<range>_phase<k>.txt. The shift is the largest
-change of the mean of ten spike periods from the clean run.
+several start phases, supply_<range>_phase<k>.txt, each holding SPIKE and OUT.
+The shift is the largest change of the mean of ten spike periods from the
+clean run. The ripple on OUT is the peak-to-peak difference between a ripple
+run and the clean run over the middle of the last period, each timed from its
+own spike.
 """
 
 import glob
@@ -13,29 +16,40 @@ import os
 import re
 import sys
 
+import numpy as np
+
 from model import measure
 
 RIPPLE_NAME = re.compile(r"supply_([lh])_phase(\d+)\.txt$")
 PHASES = 8
+WINDOW = (0.3, 0.7)
 
 
-def mean_period(path, vdd):
-    table = measure.read_table(path, 1)
-    edges = measure.rising_edges(table[:, 0], table[:, 1], vdd / 2)
-    return measure.mean_period(edges, spikes=10)
+def read_run(path, vdd):
+    """Mean period and OUT over the middle of the last period."""
+    table = measure.read_table(path, 2)
+    time, spike, out = table.T
+    edges = measure.rising_edges(time, spike, vdd / 2)
+    period = measure.mean_period(edges, spikes=10)
+    offsets = np.linspace(WINDOW[0], WINDOW[1], 200) * period
+    start = edges[-2]
+    ramp = np.interp(start + offsets, time, out)
+    return period, ramp
 
 
 def figures(folder, vdd):
     result = {}
     for name in ("l", "h"):
-        clean = mean_period(os.path.join(folder, f"supply_{name}_clean.txt"), vdd)
+        clean, clean_ramp = read_run(os.path.join(folder, f"supply_{name}_clean.txt"), vdd)
         paths = sorted(glob.glob(os.path.join(folder, f"supply_{name}_phase*.txt")))
         if len(paths) != PHASES or not all(RIPPLE_NAME.search(path) for path in paths):
             raise measure.MeasurementError(
                 f"range {name}: {len(paths)} ripple runs, expected {PHASES}")
-        ripple = [mean_period(path, vdd) for path in paths]
-        result[f"shift_{name}_pct"] = measure.shift_pct(clean, ripple)
+        runs = [read_run(path, vdd) for path in paths]
+        result[f"shift_{name}_pct"] = measure.shift_pct(clean, [period for period, _ in runs])
         result[f"period_{name}_us"] = clean * 1e6
+        result[f"ripple_out_{name}_mvpp"] = 1e3 * max(
+            float(np.ptp(ramp - clean_ramp)) for _, ramp in runs)
     return result
 
 

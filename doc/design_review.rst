@@ -1,0 +1,154 @@
+.. ============================================================================
+.. design_review.rst                      review findings and their coverage
+.. ============================================================================
+
+=================================
+Design Review of the Pixel ADC
+=================================
+
+1 Review of the plan
+====================
+
+The plan was reviewed before any circuit was designed, in independent passes
+that were given only the requirements and the plan. Each finding below was
+worked through by hand calculation, and the plan was changed where it failed.
+No requirement was eased. The table lists each finding with its failing case,
+its severity, the change and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - In range L the seven idle units kept one plate on OUT, so OUT carried
+       1.75 pF and each reset pushed about 0.7 pC into the sensor node. At
+       50 nA a frame read about 90 counts, and the full-scale ratio was near
+       1.4.
+     - serious
+     - Units 1 to 7 are switched on both plates and parked with both plates
+       at VREF in range L.
+     - ``fs_ratio``, ``frame_count``, and the packet charge of each range
+       printed by the transfer bench
+   * - DR-2
+     - Shorting Cint merged OUT with the 5 pF sensor, which the OTA could not
+       settle in the pulse. The charge left on OUT grew each range-L packet
+       by 6 to 10%, so the ratio came out near 7.4.
+     - serious
+     - The sensor pin is isolated from the summing node for the length of
+       the pulse, and the OTA first stage is boosted during it.
+     - ``fs_ratio``, ``linearity_l``, ``linearity_h``, and the summing-node
+       residue printed by the transfer bench
+   * - DR-3
+     - A single folded-cascode stage sourced about 0.6 uA at ss_cold, below
+       the 800 nA full scale, and its virtual ground moved 12 to 19 mV at
+       800 nA, which put the ratio at 8.21 to 8.30.
+     - serious
+     - A PMOS common-source output stage with its own compensation follows
+       the folded cascode, and every current is sized at ss_cold.
+     - ``fs_ratio``, the three phase-margin rows, and the virtual-ground
+       shift printed by the transfer bench
+   * - DR-4
+     - A shared reset switch sized at ff_hot for 5 time constants left 0.67%
+       of the swing, and at ss_cold 5 to 50% of a range-H swing stayed on
+       Cint.
+     - serious
+     - Every 250 fF unit has its own reset switch, sized for 6.2 time
+       constants at ss_cold within the shortest pulse.
+     - ``fs_ratio`` at ss_cold and ff_hot, and the Cint residue printed by
+       the transfer bench
+   * - DR-5
+     - The swing-error budget used device mismatch coefficients as pair
+       coefficients and left out the loads, which gave 5.0 mV against the
+       4 mV limit.
+     - serious
+     - Pair coefficients of 5.5 mV um (NMOS) and 3.1 mV um (PMOS), loads
+       included, a 2.2 mV target for each amplifier and minimum areas for
+       the pairs and fold sinks.
+     - ``swing_error`` over 30 fixed-seed samples
+   * - DR-6
+     - A one-shot that re-armed only on a falling trigger stayed idle after a
+       power-up with the sensor on, because OUT rose above VTH before the
+       one-shot was live.
+     - serious
+     - The one-shot fires again after a hold-off while its trigger stays
+       high.
+     - pixel bench, which powers up with the sensor on and fails on a frame
+       without spikes
+   * - DR-7
+     - The power budget took the comparator boost window as 10% of a period
+       and the counter drew nothing in d_cosim.
+     - minor
+     - Budget corrected, and the power bench runs the counter as its
+       synthesised netlist on the kit's standard cells.
+     - ``power``
+   * - DR-8
+     - A frame's count appears one frame after its end, so a 1.15 ms frame
+       bench would stop before the count.
+     - minor
+     - The frame and pixel benches give one extra FRAME edge.
+     - ``frame_count``, ``miscount``
+   * - DR-9
+     - A reversed sensor current takes Cs times the excursion over I to
+       recover, about 60 periods, not one.
+     - minor
+     - Stated in the datasheet and predicted by the model.
+     - model run against a transistor run (not built yet, on the pending
+       list)
+   * - DR-10
+     - A gain of 70 dB gives 0.66% of range-L error against 0.09% in
+       range H.
+     - minor
+     - DC gain of at least 86 dB from the two-stage OTA.
+     - DC gain printed by the loop bench
+   * - DR-11
+     - With Cint at its bcs corner, 100 nA gives about 1,075 counts, so OVF
+       sets near 95% of full scale.
+     - minor
+     - Stated in the datasheet, and restored by the gain trim that follows.
+     - model overflow prediction (not built yet, on the pending list)
+
+2 Second review
+===============
+
+A second reading of the plan against the specification found three more
+cases. Each was run at one corner where a circuit existed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - With a Miller capacitor from the output PMOS gate to OUT, a 50 mVpp
+       10 MHz supply square wave reaches OUT with a gain near 1, because the
+       range-L loop cannot act at 10 MHz. A crossing could then move by
+       about 100 ns against the 20 ns that 0.2% of ten periods allows.
+     - serious
+     - The compensation capacitor returns to the source of the output-side
+       NMOS cascode, so the output PMOS gate follows VDD.
+     - ``supply_shift_l``, ``supply_shift_h``
+   * - R2-2
+     - Only the OTA first stage was boosted, so the unboosted output sink
+       could not pull OUT from VTH back to VREF within the pulse, and the
+       summing node ended the pulse high.
+     - serious
+     - BOOST also raises the output stage's sink current.
+     - the summing-node and Cint residues printed by the transfer bench,
+       ``fs_ratio``
+   * - R2-3
+     - A supply bench that tries one ripple phase can pass a pixel that
+       misses 0.2%, because the shift depends on the ripple at the first and
+       last crossings, and a signed shift below zero always passes a maximum.
+     - serious
+     - The supply bench repeats the ripple run at eight start phases over
+       one ripple period and reports the largest absolute shift.
+     - ``supply_shift_l``, ``supply_shift_h``

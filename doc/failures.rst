@@ -1,0 +1,140 @@
+.. ============================================================================
+.. failures.rst                             design failures, causes and fixes
+.. ============================================================================
+
+=========================
+Design Failure Notes
+=========================
+
+Each note gives the case that failed, its cause and the change that fixed it.
+A note marked open is still unresolved and stands on the pending list.
+
+1 Bias
+======
+
+1.1 PTAT current off its law over corners
+   The first core (NMOS unit pair with the resistor, PMOS mirror) gave 0.69
+   times its tt current at ss_cold and 1.45 times at ff_hot. The kit's NMOS
+   carries about 25% more current at 0.6 V of VDS than at 0.25 V, and the
+   degenerated half ran near 0.7 V against the diode's 0.24 V. The core now
+   uses a PMOS weak-inversion pair over an NMOS mirror held at equal VDS by a
+   diode stack, which gives 0.745 and 1.35 times.
+
+1.2 Cascode gate too low at ss_cold
+   NC from a long narrow NMOS diode left a cascoded unit sink only 0.07 V of
+   VDS at ss_cold, because the diode's gate voltage does not follow VT over
+   corners. Each cascode gate is now a unit-density diode on a narrow foot in
+   triode, which leaves the sink 0.16 to 0.27 V.
+
+1.3 Zero-current state
+   Without an injector the self-biased loop stays off at ss_cold. A start
+   node held low by a capacitor feeds the NB stack until a PB copy charges it
+   to VDD. The start-up bench fails, rather than printing a time, when the
+   core never reaches 10% of its current.
+
+2 OTA and capacitor bank
+=========================
+
+2.1 Mirror devices carried 1.5 to 5 times their ratio
+   A fold sink drawn as one 6 um device carried 1.83 uA for 1.2 uA, and an
+   NB device 20 um wide carried 12.3 uA for 4 uA. The kit's NMOS has a strong
+   narrow-width effect, so a wide device is stronger per micron than the
+   1 um unit. Every mirror device is now made of 1 um fingers (``ng``) at the
+   unit's length.
+
+2.2 DC gain 78.6 dB
+   The NMOS cascodes had 1 um channels and the output sink was not cascoded.
+   Cascodes of 2 um and a cascode on NC over the output sink raised the gain
+   to 102 dB at tt.
+
+2.3 Reset loop unstable with a large tail boost
+   A 3 uA tail boost gave -32 degrees of phase margin in unity feedback,
+   because the crossover (53 MHz) passed the output pole. The tail boost was
+   cut to 1 uA, which gives 78 to 84 degrees.
+
+2.4 OUT dip at boost turn-on
+   Boost switches on the drain side shared charge from nodes parked at 0 V,
+   so OUT fell 80 mV in 1 ns. The switches were moved to the source side.
+
+2.5 Transmission gate dead zone
+   The OUT-side range switch had about 240 kohm per um near 0.5 V at ss_cold.
+   The PMOS well was tied to OUT and the devices were widened, which gives
+   about 4 kohm.
+
+2.6 Summing node high at the end of the pulse (open)
+   With a 40 ns pulse at tt, INN ended about 0.1 V above VREF, which adds
+   about 7 fC to every packet. The OTA slews the merged OUT and INN node
+   through its compensation capacitor with too little current.
+
+3 Comparator and one-shot
+=========================
+
+3.1 Ratioed devices of unequal length
+   Sense and mirror ratios came out far from their design, because VT depends
+   on L in this kit. Ratioed devices now share length and finger width.
+
+3.2 Comparator held boosted at rest
+   A 2/4 um PMOS load took the headroom, so the pair entered triode and the
+   sense device conducted with INP at 0.35 V (14 uA drawn). The loads were
+   resized and the sensing scheme changed.
+
+3.3 Losing-branch boost came on too late
+   Sensing the losing branch of the main pair gave a few nA at 140 mV below
+   VTH, which could not move the mirror gate during a 0.4 V/us ramp, so the
+   boost began only 20 mV below VTH. A separate 32:1 offset pair now senses
+   the approach of the threshold.
+
+3.4 Boost mirror doubled the current
+   The gain of 20 sat on the PMOS side, whose own branch carried the whole
+   boost (10 uA drawn). The gain is now 1 on the PMOS side and 16 on the
+   NMOS side.
+
+3.5 Offset stack weaker than expected
+   An eight-device series stack gave 198 mV of offset instead of about
+   140 mV, because of body effect on the upper devices. A four-device stack
+   gives 156 mV at tt.
+
+3.6 Delay 14.2 ns at ss_cold
+   The mirror load pole was slow. The load was reduced to 1/1.5 um, which
+   gives 11.7 ns.
+
+3.7 One-shot hung at ff_hot
+   RST stayed high with the timer near 0.5 V, because a partial dip of the
+   latch output turned the timer's recharge device on. The timers are now
+   driven from the delayed copies of the latch.
+
+3.8 Pulse 81 ns at ss_cold
+   The timer ramp started after the starved non-overlap delay. It now starts
+   with RST, on a 12.5 fF capacitor, which gives 44 to 74 ns.
+
+3.9 One-shot charge 380 fC a cycle
+   The inverters that read the slow timer ramps drew crowbar current. They
+   are now 0.15/1 um, which gives about 300 fC.
+
+4 Simulation
+============
+
+4.1 Timestep too small in the whole pixel
+   The pixel stopped with "timestep too small" near a comparator decision,
+   at a time that moved with the maximum step and the sensor current.
+   Another reltol, gmin, a shunt, KLU, a larger iteration limit and plain
+   capacitors in place of the MIM units all failed. ngspice names the first
+   node that has not converged, which is not where the fault lies. A
+   truncation-error tolerance of 1 (``trtol=1``) runs every case, at about
+   60% more timepoints.
+
+4.2 Counter outputs all zero in d_cosim
+   d_cosim lists the nodes of a vector MSB first, so the reset input was
+   wired to the spike node. The deck now lists the inputs as
+   ``[reset_n frame spike]`` and the outputs from OVF down to count bit 0.
+
+4.3 Measures lost after a second run
+   After ``reset`` a second ``tran`` opens a new plot, so the first run's
+   measures were gone. The values are carried in control variables.
+
+4.4 Every spike counted twice
+   The pixel bench read 36 counts for 18 spikes, and some frames read 0. An
+   adc_bridge with separate low and high thresholds passes an edge through
+   the unknown state, and Icarus takes both 0 to X and X to 1 as rising
+   edges, so each spike and each frame edge was seen twice. The bridge now
+   has one threshold at 0.6 V.
