@@ -28,9 +28,8 @@ Vstart    start    0        0.70
 Vhold     hold     0        pwl(0 {vdd} 10u {vdd} 10.001u 0)
 Cramp     inp      0        1p
 Iramp     0        inp      5n
-Shold     inp      start    hold     0        reset_switch
-Sreset    inp      start    rst      0        reset_switch
-.model    reset_switch sw(vt=0.6 vh=0.1 ron=1k roff=1e12)
+XMhold    inp      hold     start    0  sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMreset   inp      rst      start    0  sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ------------------------------------------------------------------------------
 * Blocks

@@ -8,9 +8,18 @@ supply power in range H at full scale, counter as standard cells
 .include $ROOT/cells/pixel.spice
 .include $ROOT/build/rtl/counter_cells.spice
 
+.param part=1 spike_period=1u spike_width=60n
+
 * ------------------------------------------------------------------------------
-* Supply, references and pixel
+* Part 1, the pixel
 * ------------------------------------------------------------------------------
+* The counter's 2,000 transistors would be solved at every timepoint of the
+* pixel, which takes over half an hour. The pixel runs first with SPIKE loaded
+* by the counter's clock pins (31 pins, 86 fF in the kit's Liberty), and the
+* counter then runs alone on a SPIKE of the same period and width. Both draw
+* from the same supply, so their powers add.
+
+.if (part == 1)
 
 Vdd       vdd      0        pwl(0 0 1u {vdd})
 Vhalf     half     0        pwl(0 0 1u {vdd/2})
@@ -24,31 +33,69 @@ Rrange    range_src range   1k
 Isensor   iin      0        dc 800n
 Csensor   iin      0        5p
 Xpix      vdd 0 iin vref vth range spike pixel
+Cspike    spike    0        86f
 
 * ------------------------------------------------------------------------------
-* Counter
+* Part 2, the counter
 * ------------------------------------------------------------------------------
 * The frame clock is held low: its edges come once a millisecond and add
 * nothing over these few microseconds.
 
+.else
+
+Vdd       vdd      0        {vdd}
+Vhalf     half     0        {vdd/2}
+Vspike    spike_source 0    pulse(0 {vdd} 1u 1n 1n {spike_width} {spike_period})
+Rspike    spike_source spike 5k
 Vframe    frame    0        0
-Vresetn   reset_n  0        pwl(0 0 2u 0 2.001u {vdd})
+Vresetn   reset_n  0        pwl(0 0 0.5u 0 0.501u {vdd})
 Xcounter  spike frame reset_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 overflow vdd 0 counter
+
+.endif
 
 .control
 set num_threads=1
-save v(spike) v(half) v(vdd) i(vdd)
-tran 2n 11u 0 5n
 
-* four whole spike periods after settling
-meas tran start   when v(spike)=v(half) rise=4
-meas tran stop    when v(spike)=v(half) rise=8
+* Pixel over four whole spike periods. The one-shot fires fast while the
+* sensor node recovers from power-up, so the measures start at 6 us.
+save v(spike) v(half) v(vdd) i(vdd)
+tran 2n 11.5u 0 5n
+meas tran start       when v(spike)=v(half) rise=1 td=6u
+meas tran stop        when v(spike)=v(half) rise=5 td=6u
+meas tran width_start when v(spike)=v(half) rise=2 td=6u
+meas tran width_stop  when v(spike)=v(half) fall=2 td=6u
 meas tran current avg i(vdd) from=start to=stop
 meas tran supply  avg v(vdd) from=start to=stop
+let pixel_uw = 1e6 * supply * (-current - 800e-9)
+let period = (stop - start) / 4
+let width = width_stop - width_start
+if (period le 0) or (width le 0) or (width ge period)
+  echo "power: no clean spike period in the pixel run"
+  quit 1
+end
+set pixel_power = "$&pixel_uw"
+set period_value = "$&period"
+set width_value = "$&width"
 
-let supply_uw = 1e6 * supply * (-current - 800e-9)
-let period_us = 1e6 * (stop - start) / 4
+* counter over four periods of the same SPIKE
+alterparam part = 2
+alterparam spike_period = {$period_value}
+alterparam spike_width = {$width_value}
+reset
+save v(spike) v(half) v(vdd) i(vdd)
+tran 2n 6.5u 0 5n
+meas tran start   when v(spike)=v(half) rise=2
+meas tran stop    when v(spike)=v(half) rise=6
+meas tran current avg i(vdd) from=start to=stop
+meas tran supply  avg v(vdd) from=start to=stop
+let counter_uw = -1e6 * supply * current
+let supply_uw = {$pixel_power} + counter_uw
+let period_us = 1e6 * {$period_value}
+let width_ns = 1e9 * {$width_value}
+echo "pixel_uw = $pixel_power"
+echo "counter_uw = $&counter_uw"
 echo "supply_uw = $&supply_uw"
 echo "period_us = $&period_us"
+echo "width_ns = $&width_ns"
 .endc
 .end

@@ -30,8 +30,8 @@ Isensor   iin      0        dc {isense}
 Csensor   iin      0        5p
 Xpix      vdd 0 iin vref vth range spike pixel
 
-* counter input
-Cspike    spike    0        5f
+* counter clock pins, 86 fF in the kit's Liberty
+Cspike    spike    0        86f
 
 .control
 set num_threads=1

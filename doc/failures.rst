@@ -62,9 +62,33 @@ A note marked open is still unresolved and stands on the pending list.
    about 4 kohm.
 
 2.6 Summing node high at the end of the pulse (open)
-   With a 40 ns pulse at tt, INN ended about 0.1 V above VREF, which adds
-   about 7 fC to every packet. The OTA slews the merged OUT and INN node
-   through its compensation capacitor with too little current.
+   With a 40 ns bench pulse at tt, INN ended about 0.1 V above VREF, which
+   adds about 7 fC to every packet. In the whole pixel, with the one-shot's
+   56 ns pulse, it ends 16.6 mV high in range L and 6.7 mV low in range H at
+   tt (transfer bench), and the full-scale ratio still comes out at 7.95.
+   When RST closes, the compensation loop turns the output PMOS on to hold
+   OUT, so INN is dragged up towards 0.65 V instead of sharing charge down,
+   and the whole swing then moves at the tail current over Cc, about
+   8 mV/ns. Boosting the fold sinks does not help, because their extra
+   current cancels through the mirror load. Variants with a smaller Cc, a
+   larger tail boost, short-channel boost devices and an OUT-to-VREF switch
+   either lost the reset phase margin at ff_hot or left tens of mV at
+   ss_cold. A 40 ns pulse needs an input stage whose current per gm rises
+   during the boost, or a longer shortest pulse.
+
+2.7 Swing error just over its limit (open)
+   The offset bench gave a sigma of 4.03 mV over 30 samples at tt against
+   4 mV. The OTA contributes 3.22 mV and the comparator 2.78 mV, each above
+   the 2.2 mV planned. In the OTA the fold sinks carry twice the current of
+   an input device, so their mismatch reaches the input doubled. In the
+   comparator the 1/1.5 um PMOS load, kept small for speed at ss_cold, adds
+   about as much as the input pair.
+
+2.8 Supply ripple moves the spike period (open)
+   Under the 50 mVpp 10 MHz square wave the range-L period moved by 0.19 to
+   0.33% at tt against 0.2%, and OUT carried 8.8 to 9.7 mVpp against the
+   8 mVpp planned. About 0.19% is present at every ripple phase, so part of
+   the shift is rectified, not coupled.
 
 3 Comparator and one-shot
 =========================
@@ -123,16 +147,25 @@ A note marked open is still unresolved and stands on the pending list.
    truncation-error tolerance of 1 (``trtol=1``) runs every case, at about
    60% more timepoints.
 
-4.2 Counter outputs all zero in d_cosim
+4.2 Timestep too small while the one-shot fires again
+   The first offset bench held the comparator input above VTH for 10 us, so
+   the one-shot fired again every 136 ns, and 24 of 30 samples stopped with
+   "timestep too small" as the pulse timer cleared the latch. A larger gmin
+   or a tighter charge tolerance ran, at three to six times the time. The
+   bench now drives the comparator from an integrator that RST resets, as
+   the pixel does, so the one-shot fires once a ramp. The re-fire mode still
+   runs at power-up in the pixel bench.
+
+4.3 Counter outputs all zero in d_cosim
    d_cosim lists the nodes of a vector MSB first, so the reset input was
    wired to the spike node. The deck now lists the inputs as
    ``[reset_n frame spike]`` and the outputs from OVF down to count bit 0.
 
-4.3 Measures lost after a second run
+4.4 Measures lost after a second run
    After ``reset`` a second ``tran`` opens a new plot, so the first run's
    measures were gone. The values are carried in control variables.
 
-4.4 Every spike counted twice
+4.5 Every spike counted twice
    The pixel bench read 36 counts for 18 spikes, and some frames read 0. An
    adc_bridge with separate low and high thresholds passes an edge through
    the unknown state, and Icarus takes both 0 to X and X to 1 as rising

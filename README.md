@@ -44,7 +44,26 @@ The blocks are listed below, one SPICE subcircuit a file in `cells/`.
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), with the
+kit's junction areas and estimated wire loads, at the corners of the
+specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and
+ff_hot (ff, 1.32 V, 85 C, bcs passives). The runs are `signoff run
+signoff/pixel.toml` on this commit, whose per-corner figures are in
+`build/signoff/pixel/spec/values.csv`; a row marked pending is on the pending
+list with its reason.
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+RESULT_ROWS
+
+The transfer bench also prints, with no row of their own, the charge per
+packet at 50% of full scale, the residues at the end of the reset pulse and
+the virtual-ground shift. The comparator bench prints its tail current at rest
+and in the boost window, which shows the dynamic bias at work.
+
+| Recorded figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+RECORDED_ROWS
 
 ## 3 Use
 
