@@ -116,7 +116,8 @@ its severity, the change and the run that covers it.
 ===============
 
 A second reading of the plan against the specification found three more
-cases. Each was run at one corner where a circuit existed.
+cases, worked by hand without simulation. Each was then run at tt on the
+first-cut circuit, and each is kept as a row.
 
 .. list-table::
    :header-rows: 1
@@ -134,15 +135,21 @@ cases. Each was run at one corner where a circuit existed.
        about 100 ns against the 20 ns that 0.2% of ten periods allows.
      - serious
      - The compensation capacitor returns to the source of the output-side
-       NMOS cascode, so the output PMOS gate follows VDD.
-     - ``supply_shift_l``, ``supply_shift_h``
+       NMOS cascode, so the output PMOS gate follows VDD. OUT still carries
+       9.6 mVpp at tt, and the range-L shift is 0.37%, both on the
+       pending list.
+     - ``ripple_out_l`` (own row, at most 8 mVpp on OUT), ``supply_shift_l``,
+       ``supply_shift_h``
    * - R2-2
      - Only the OTA first stage was boosted, so the unboosted output sink
        could not pull OUT from VTH back to VREF within the pulse, and the
        summing node ended the pulse high.
      - serious
-     - BOOST also raises the output stage's sink current.
-     - the summing-node and Cint residues printed by the transfer bench,
+     - BOOST also raises the output stage's sink current. The summing node
+       still ends the pulse 16.6 mV high in range L at tt, because the OTA
+       slews at its tail current over Cc, so the case stays open on the
+       pending list.
+     - ``reset_residue_l`` and ``reset_residue_h`` (own rows, within 1.5 mV),
        ``fs_ratio``
    * - R2-3
      - A supply bench that tries one ripple phase can pass a pixel that

@@ -85,10 +85,11 @@ A note marked open is still unresolved and stands on the pending list.
    about as much as the input pair.
 
 2.8 Supply ripple moves the spike period (open)
-   Under the 50 mVpp 10 MHz square wave the range-L period moved by 0.19 to
-   0.33% at tt against 0.2%, and OUT carried 8.8 to 9.7 mVpp against the
-   8 mVpp planned. About 0.19% is present at every ripple phase, so part of
-   the shift is rectified, not coupled.
+   Under the 50 mVpp 10 MHz square wave the range-L period moved by up to
+   0.37% at tt and 0.27% at ff_hot against 0.2%, and the range-H period by
+   0.21% at ff_hot. OUT carried 9 to 10 mVpp against the 8 mVpp planned.
+   About 0.19% is present at every ripple phase at tt, so part of the shift
+   is rectified, not coupled.
 
 3 Comparator and one-shot
 =========================
@@ -138,14 +139,20 @@ A note marked open is still unresolved and stands on the pending list.
 4 Simulation
 ============
 
-4.1 Timestep too small in the whole pixel
+4.1 Timestep too small in the whole pixel (open)
    The pixel stopped with "timestep too small" near a comparator decision,
    at a time that moved with the maximum step and the sensor current.
    Another reltol, gmin, a shunt, KLU, a larger iteration limit and plain
    capacitors in place of the MIM units all failed. ngspice names the first
    node that has not converged, which is not where the fault lies. A
-   truncation-error tolerance of 1 (``trtol=1``) runs every case, at about
-   60% more timepoints.
+   truncation-error tolerance of 1 (``trtol=1``) ran every case at tt, at
+   about 60% more timepoints. At ss_cold the stops remain: in the sign-off
+   run two range-L transfer runs (10% of full scale at 117 us, 90% at
+   1.8 us, in the burst of spikes after power-up), one range-H supply run
+   and one of the 30 offset samples (at power-up) stopped, which voids those
+   benches at that corner. A trtol of 0.5 or a charge tolerance of 1e-15 ran
+   the failing offset case, at five to six times the time. Every stop found
+   so far falls while the one-shot's pulse timer clears its latch.
 
 4.2 Timestep too small while the one-shot fires again
    The first offset bench held the comparator input above VTH for 10 us, so

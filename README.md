@@ -47,14 +47,36 @@ The blocks are listed below, one SPICE subcircuit a file in `cells/`.
 Every figure below is from the schematic (no layout is drawn yet), with the
 kit's junction areas and estimated wire loads, at the corners of the
 specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and
-ff_hot (ff, 1.32 V, 85 C, bcs passives). The runs are `signoff run
-signoff/pixel.toml` on this commit, whose per-corner figures are in
-`build/signoff/pixel/spec/values.csv`; a row marked pending is on the pending
-list with its reason.
+ff_hot (ff, 1.32 V, 85 C, bcs passives). They come from one run of `.ci/run`
+on a clean clone, which runs `signoff run signoff/pixel.toml` whole, with the
+circuits and benches of this commit. A run leaves its figures in
+`build/signoff/pixel/spec/values.csv`. "No value" marks a corner where ngspice
+stopped with "timestep too small" in one of the bench's runs, which voids that
+bench at that corner. Every row marked pending is on the pending list with
+its reason, and power and frame_count are specified at tt only.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-RESULT_ROWS
+| linearity_l (% FS) | at most 1 | 0.287 | no value | 0.266 | pending |
+| linearity_h (% FS) | at most 1 | 0.242 | no value | 0.235 | pending |
+| fs_ratio | 7.76 to 8.24 | 7.952 | no value | 7.971 | pending |
+| comparator_delay (ns) | at most 15 | 8.52 | 11.77 | 6.36 | met |
+| supply_shift_l (%) | at most 0.2 | 0.372 | no value | 0.273 | pending |
+| supply_shift_h (%) | at most 0.2 | 0.053 | no value | 0.212 | pending |
+| swing_error (mV, sigma of 30) | at most 4 | no value | | | pending |
+| power (uW) | at most 13 | 9.76 | | | met |
+| frame_count | 450 to 550 | FRAME | | | FRAME_STATE |
+| miscount (counts) | 0 | 0 | 0 | 0 | met |
+| phase_margin_l (deg) | at least 60 | 90.9 | 92.6 | 90.1 | met |
+| phase_margin_h (deg) | at least 60 | 83.6 | 89.6 | 75.1 | met |
+| phase_margin_reset (deg) | at least 60 | 81.8 | 83.5 | 77.7 | met |
+| startup_time (us) | at most 20 | 2.29 | 2.69 | 1.95 | met |
+| startup_slow | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met |
+| ripple_out_l (mVpp, own row) | at most 8 | 9.62 | no value | 9.01 | pending |
+| reset_residue_l (mV, own row) | -1.5 to 1.5 | 16.6 | no value | 21.4 | pending |
+| reset_residue_h (mV, own row) | -1.5 to 1.5 | -6.6 | no value | -11.1 | pending |
+| noise, model_agreement | | not built | | | pending |
+| logic_failures, logic_reset, flow rows | | not built | | | pending |
 
 The transfer bench also prints, with no row of their own, the charge per
 packet at 50% of full scale, the residues at the end of the reset pulse and
@@ -63,7 +85,16 @@ and in the boost window, which shows the dynamic bias at work.
 
 | Recorded figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-RECORDED_ROWS
+| packet charge at 50% FS, range L (fC) | 100.1 | no value | 88.8 |
+| packet charge at 50% FS, range H (fC) | 797.8 | no value | 708.7 |
+| Cint residue at the end of the pulse, range L (mV) | 0.27 | no value | 0.62 |
+| virtual-ground shift, 10 to 90% FS, range H (mV) | -6.3 | no value | -5.8 |
+| comparator tail at rest (uA) | 0.22 | 0.15 | 0.46 |
+| comparator tail in the boost window, 100 mV below VTH (uA) | 3.42 | 1.74 | 6.05 |
+| one-shot pulse (ns) | 56.3 | 74.2 | 44.2 |
+| one-shot period with the trigger held high (ns) | 136 | 185 | 103 |
+| DC gain of the OTA (dB) | 102.5 | 103.0 | 93.9 |
+| bias current, unit PMOS (nA) | 200 | 149 | 270 |
 
 ## 3 Use
 
@@ -72,6 +103,12 @@ The main job simulates the whole pixel at tt counting one 1 ms frame at
 and the spikes to `build/frame_ramp.png`:
 
     make frame
+
+The plot below was made this way by `model/plot_frame.py` from the frame
+bench at tt, on the schematic. It shows the ramp of OUT from VREF to VTH and
+the SPIKE pulse that each reset gives.
+
+![Integrator ramp and spikes at 50 nA in range L](doc/frame_ramp.png)
 
 The tests build the counter and run the measurement code's tests:
 
