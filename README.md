@@ -10,8 +10,8 @@ is I / (Cint x 0.4 V): 1 MHz at 100 nA in range L (Cint = 250 fF) and at
 800 nA in range H (2 pF), or 1,000 counts in a 1 ms frame. A SystemVerilog
 counter counts the spikes of each frame.
 
-The comparator's tail current rests below 0.4 uA and is boosted only in a
-window just below VTH, and the OTA's first stage and output sink are boosted
+The comparator's tail current rests near 0.2 uA and is boosted more than
+ten times only in a window just below VTH, and the OTA's first stage and output sink are boosted
 only during the reset pulse. A self-biased PTAT generator with start-up biases
 every block.
 
@@ -65,7 +65,7 @@ its reason, and power and frame_count are specified at tt only.
 | supply_shift_h (%) | at most 0.2 | 0.053 | no value | 0.212 | pending |
 | swing_error (mV, sigma of 30) | at most 4 | no value | | | pending |
 | power (uW) | at most 13 | 9.76 | | | met |
-| frame_count | 450 to 550 | FRAME | | | FRAME_STATE |
+| frame_count | 450 to 550 | 499 | | | met |
 | miscount (counts) | 0 | 0 | 0 | 0 | met |
 | phase_margin_l (deg) | at least 60 | 90.9 | 92.6 | 90.1 | met |
 | phase_margin_h (deg) | at least 60 | 83.6 | 89.6 | 75.1 | met |
@@ -78,10 +78,15 @@ its reason, and power and frame_count are specified at tt only.
 | noise, model_agreement | | not built | | | pending |
 | logic_failures, logic_reset, flow rows | | not built | | | pending |
 
+swing_error has no value because one of its 30 samples stopped at power-up.
+The other 29 give a sigma of 5.3 mV, and an earlier set of 30 gave 4.03 mV.
+The power is 8.71 uW for the pixel and 1.05 uW for the counter.
+
 The transfer bench also prints, with no row of their own, the charge per
 packet at 50% of full scale, the residues at the end of the reset pulse and
-the virtual-ground shift. The comparator bench prints its tail current at rest
-and in the boost window, which shows the dynamic bias at work.
+the virtual-ground shift. The comparator bench prints the supply current of
+the comparator and idle one-shot with the input far below VTH and 100 mV
+below it, which shows the dynamic bias at work.
 
 | Recorded figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -89,8 +94,8 @@ and in the boost window, which shows the dynamic bias at work.
 | packet charge at 50% FS, range H (fC) | 797.8 | no value | 708.7 |
 | Cint residue at the end of the pulse, range L (mV) | 0.27 | no value | 0.62 |
 | virtual-ground shift, 10 to 90% FS, range H (mV) | -6.3 | no value | -5.8 |
-| comparator tail at rest (uA) | 0.22 | 0.15 | 0.46 |
-| comparator tail in the boost window, 100 mV below VTH (uA) | 3.42 | 1.74 | 6.05 |
+| core supply at rest, one-shot idle (uA) | 0.22 | 0.15 | 0.46 |
+| core supply with the input 100 mV below VTH (uA) | 3.42 | 1.74 | 6.05 |
 | one-shot pulse (ns) | 56.3 | 74.2 | 44.2 |
 | one-shot period with the trigger held high (ns) | 136 | 185 | 103 |
 | DC gain of the OTA (dB) | 102.5 | 103.0 | 93.9 |
