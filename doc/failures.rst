@@ -7,7 +7,11 @@ Design Failure Notes
 =========================
 
 Each note gives the case that failed, its cause and the change that fixed it.
-A note marked open is still unresolved and stands on the pending list.
+A note marked open is still unresolved and stands on the pending list. Every
+figure is from the schematic. Figures of the pixel (transfer, supply, offset
+and pixel benches) come from the sign-off run of ``.ci/run``. The others come
+from runs of the block's own bench or of a single block at one corner, made
+while it was designed, and are not part of CI.
 
 1 Bias
 ======
