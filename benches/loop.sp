@@ -50,10 +50,12 @@ XCwpb     pb           0            cparasitic c=5f
 XCwnc     nc           0            cparasitic c=5f
 XCwpc     pc           0            cparasitic c=5f
 
-* comparator input pair replica
+* comparator input replica: the main pair and the offset sense device on INP
 XMc1      vdd ob  ctail 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMc2      vdd vth ctail 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Ictail    ctail        0            0.4u
+XMc3      vdd ob  csense 0 sg13_lv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+Icsense   csense       0            0.2u
 
 * sensor capacitance
 Cs        iin          0            5p

@@ -68,8 +68,8 @@ its reason, and power and frame_count are specified at tt only.
 | frame_count | 450 to 550 | 499 | | | met |
 | miscount (counts) | 0 | 0 | 0 | 0 | met |
 | phase_margin_l (deg) | at least 60 | 90.9 | 92.6 | 90.1 | met |
-| phase_margin_h (deg) | at least 60 | 83.6 | 89.6 | 75.1 | met |
-| phase_margin_reset (deg) | at least 60 | 81.8 | 83.5 | 77.7 | met |
+| phase_margin_h (deg) | at least 60 | 83.5 | 89.5 | 74.8 | met |
+| phase_margin_reset (deg) | at least 60 | 81.1 | 83.0 | 76.8 | met |
 | startup_time (us) | at most 20 | 2.29 | 2.69 | 1.95 | met |
 | startup_slow | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met |
 | ripple_out_l (mVpp, own row) | at most 8 | 9.62 | no value | 9.01 | pending |
@@ -81,6 +81,9 @@ its reason, and power and frame_count are specified at tt only.
 swing_error has no value because one of its 30 samples stopped at power-up.
 The other 29 give a sigma of 5.3 mV, and an earlier set of 30 gave 4.03 mV.
 The power is 8.71 uW for the pixel and 1.05 uW for the counter.
+The phase margins come from `signoff sim signoff/pixel.toml loop` at each
+corner, run after the clean-clone run, once the loop bench's comparator
+replica had gained the offset sense device that also loads OUT.
 
 The transfer bench also prints, with no row of their own, the charge per
 packet at 50% of full scale, the residues at the end of the reset pulse and
