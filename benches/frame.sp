@@ -19,8 +19,10 @@ Rth       vth_src  vth      1k
 Vrange    range_src 0       0
 Rrange    range_src range   1k
 
-Isensor   iin      0        dc 50n
+* The sensor node starts at VREF and its current comes on once the bias is up.
+Isensor   iin      0        pwl(0 0 3u 0 3.001u 50n)
 Csensor   iin      0        5p
+.ic       v(iin)=0.35
 Xpix      vdd 0 iin vref vth range spike pixel
 * counter clock pins, 86 fF in the kit's Liberty
 Cspike    spike    0        86f
@@ -50,6 +52,7 @@ Adac      [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d_ovf] [a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 o
 set num_threads=1
 save v(spike) v(xpix.out) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(a7) v(a8) v(a9) v(ovf)
 tran 5n 1155u 0 50n
+rusage tranpoints traniter
 
 meas tran b0 find v(a0) at=1152u
 meas tran b1 find v(a1) at=1152u

@@ -17,7 +17,8 @@ Rref      vref_src vref     1k
 Vthsrc    vth_src  0        0.75
 Rth       vth_src  vth      1k
 
-* integrator held in reset: ISO, RST and BOOST high, range L
+* Integrator held in reset with ISO and RST high and BOOST low, range L, as at
+* the end of a reset pulse, where the summing node is sampled.
 Vhigh     high     0        pwl(0 0 1u {vdd})
 Vlow      low      0        0
 
@@ -37,13 +38,14 @@ XMreset   inp      rst      start    0  sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.
 
 Xbias     vdd 0 nb pb nc pc bias
 Csensor   iin      0        5p
-Xctia     vdd 0 iin vref out low high low high low high nb pb nc pc ctia
+Xctia     vdd 0 iin vref out low high low high low low nb pb nc pc ctia
 Xcore     vdd 0 inp vth spike rst rstb iso isob boost nb core
 
 .control
 set num_threads=1
 save v(out) v(vref) v(inp) v(vth) v(xcore.decision) v(half)
 tran 5n 26u 0 50n
+rusage tranpoints traniter
 
 meas tran ota_out   avg v(out)  from=8u to=10u
 meas tran reference avg v(vref) from=8u to=10u

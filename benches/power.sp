@@ -30,8 +30,10 @@ Rth       vth_src  vth      1k
 Vrange    range_src 0       pwl(0 0 1u {vdd})
 Rrange    range_src range   1k
 
-Isensor   iin      0        dc 800n
+* The sensor node starts at VREF and its current comes on once the bias is up.
+Isensor   iin      0        pwl(0 0 3u 0 3.001u 800n)
 Csensor   iin      0        5p
+.ic       v(iin)=0.35
 Xpix      vdd 0 iin vref vth range spike pixel
 Cspike    spike    0        86f
 
@@ -56,10 +58,11 @@ Xcounter  spike frame reset_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 overflow vdd 0 count
 .control
 set num_threads=1
 
-* Pixel over four whole spike periods. The one-shot fires fast while the
-* sensor node recovers from power-up, so the measures start at 6 us.
+* Pixel over four whole spike periods, from the second spike after the sensor
+* comes on.
 save v(spike) v(half) v(vdd) i(vdd)
-tran 2n 11.5u 0 5n
+tran 2n 11.5u 0 25n
+rusage tranpoints traniter
 meas tran start       when v(spike)=v(half) rise=1 td=6u
 meas tran stop        when v(spike)=v(half) rise=5 td=6u
 meas tran width_start when v(spike)=v(half) rise=2 td=6u
@@ -84,6 +87,7 @@ alterparam spike_width = {$width_value}
 reset
 save v(spike) v(half) v(vdd) i(vdd)
 tran 2n 6.5u 0 5n
+rusage tranpoints traniter
 meas tran start   when v(spike)=v(half) rise=2
 meas tran stop    when v(spike)=v(half) rise=6
 meas tran current avg i(vdd) from=start to=stop

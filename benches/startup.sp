@@ -61,6 +61,7 @@ save vrn#branch vrp#branch vrnc#branch vrpc#branch vcore#branch
 * ------------------------------------------------------------------------------
 
 tran 20n 60u 0 20n
+rusage tranpoints traniter
 let inb = vrn#branch
 let ipb = vrp#branch
 let inc = vrnc#branch
@@ -140,6 +141,7 @@ set fast_pc = "$&fast_pc"
 alterparam tramp=1m
 reset
 tran 1u 1.05m 0 1u
+rusage tranpoints traniter
 meas tran slow_nb find vrn#branch  at=1.05m
 meas tran slow_pb find vrp#branch  at=1.05m
 meas tran slow_nc find vrnc#branch at=1.05m

@@ -7,17 +7,18 @@ spike period under a square-wave ripple on the supply
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/pixel.spice
 
-.param isense=100n rangesel=0 ripple=0 phase=0
+.param isense=100n rangesel=0 ripple=0 phase=0 sensor_on=3u
 
 * ------------------------------------------------------------------------------
 * Supply with ripple
 * ------------------------------------------------------------------------------
 * 50 mVpp at 10 MHz with 1 ns edges. The start phase moves the ripple against
 * the spikes, so that the first and last crossings of the ten periods see
-* every part of the ripple.
+* every part of the ripple. The ripple starts once VDD is up, because each of
+* its edges costs timepoints.
 
 Vdd       vdd_dc   0        pwl(0 0 1u {vdd})
-Vripple   vdd      vdd_dc   pulse({-ripple/2} {ripple/2} {phase} 1n 1n 49n 100n)
+Vripple   vdd      vdd_dc   pulse({-ripple/2} {ripple/2} {1.5u+phase} 1n 1n 49n 100n)
 
 * ------------------------------------------------------------------------------
 * References, sensor and pixel
@@ -30,8 +31,10 @@ Rth       vth_src  vth      1k
 Vrange    range_src 0       dc {vdd*rangesel}
 Rrange    range_src range   1k
 
-Isensor   iin      0        dc {isense}
+* The sensor node starts at VREF and its current comes on once the bias is up.
+Isensor   iin      0        pwl(0 0 {sensor_on} 0 {sensor_on+1n} {isense})
 Csensor   iin      0        5p
+.ic       v(iin)=0.35
 Xpix      vdd 0 iin vref vth range spike pixel
 * counter clock pins, 86 fF in the kit's Liberty
 Cspike    spike    0        86f
@@ -53,7 +56,8 @@ foreach rangesel 0 1
   * clean run
   alterparam ripple = 0
   reset
-  tran 2n 16u 0 5n
+  tran 2n 17u 0 25n
+  rusage tranpoints traniter
   wrdata supply_{$name}_clean.txt v(spike) v(xpix.out)
 
   * eight phases over one ripple period
@@ -63,7 +67,8 @@ foreach rangesel 0 1
     set value = "$&delay"
     alterparam phase = {$value}
     reset
-    tran 2n 16u 0 5n
+    tran 2n 17u 0 25n
+    rusage tranpoints traniter
     wrdata supply_{$name}_phase{$step}.txt v(spike) v(xpix.out)
   end
 end

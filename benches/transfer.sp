@@ -7,7 +7,7 @@ spike rate against sensor current in both ranges
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/pixel.spice
 
-.param isense=10n rangesel=0
+.param isense=10n rangesel=0 sensor_on=3u
 
 * ------------------------------------------------------------------------------
 * Supply and references
@@ -26,8 +26,11 @@ Rrange    range_src range   1k
 * Sensor and pixel
 * ------------------------------------------------------------------------------
 
-Isensor   iin      0        dc {isense}
+* The sensor node starts at VREF and its current comes on once the bias is
+* up, so no run pays for recovering a sensor charged from 0 V.
+Isensor   iin      0        pwl(0 0 {sensor_on} 0 {sensor_on+1n} {isense})
 Csensor   iin      0        5p
+.ic       v(iin)=0.35
 Xpix      vdd 0 iin vref vth range spike pixel
 
 * counter clock pins, 86 fF in the kit's Liberty
@@ -40,7 +43,9 @@ save v(spike) v(xpix.xctia.inn) v(xpix.out) v(xpix.rst) v(vref)
 * ------------------------------------------------------------------------------
 * Sweep
 * ------------------------------------------------------------------------------
-* Each run settles for 4 us and three periods, then keeps ten more.
+* Each run lasts fourteen periods after the sensor comes on and measures the
+* last ten, because the first ramp after power-up can take up to two periods. The maximum step is a fortieth of the period, so a slow ramp
+* costs no more timepoints than a fast one.
 
 foreach rangesel 0 1
   alterparam rangesel = $rangesel
@@ -56,8 +61,11 @@ foreach rangesel 0 1
     set value = "$&nanoamps"
     alterparam isense = {$value}n
     reset
-    let stop = 4e-6 + 13.5 * 1e-13 / ($fraction * 1e-9)
-    tran 2n $&stop 0 10n
+    let period = 1e-13 / ($fraction * 1e-9)
+    let stop = 3e-6 + 14 * period
+    let step = period / 40
+    tran 2n $&stop 0 $&step
+    rusage tranpoints traniter
     wrdata transfer_{$name}_{$value}.txt v(spike) v(xpix.xctia.inn) v(xpix.out) v(xpix.rst) v(vref)
   end
 end

@@ -159,3 +159,148 @@ first-cut circuit, and each is kept as a row.
      - The supply bench repeats the ripple run at eight start phases over
        one ripple period and reports the largest absolute shift.
      - ``supply_shift_l``, ``supply_shift_h``
+
+3 Review of the first cut
+=========================
+
+The first cut of the whole pixel was read as at a design review: its
+netlists, its benches, and its ramp, reset and spike waveforms at tt, ss_cold
+and ff_hot from a whole sign-off run on a clean clone. The figures in the
+table are from that run, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - At ss_cold ngspice stopped with "timestep too small" in the range-L
+       transfer runs at 10% and 90% of full scale and in a supply run, at
+       the end of a reset pulse, so linearity, the full-scale ratio and both
+       supply rows had no value there.
+     - serious
+     - @RV1_FIX@
+     - every bench completing at every corner without a truncation-error
+       option
+   * - RV-2
+     - The simulation budget was three to ten times short. A steady-state
+       spike cost about 470 timepoints, a power-up with the sensor on as much
+       as 20 spikes, and CI took 55 minutes on 8 cores.
+     - serious
+     - Only the pixel bench powers up with the sensor on. The other benches
+       start the sensor node at VREF and turn its current on once the bias
+       is up, the maximum step follows the spike period, and every bench
+       prints its transient timepoints.
+     - the ``timepoints`` figure of each bench, and the elapsed minutes that
+       ``.ci/run`` prints
+   * - RV-3
+     - The summing node ended the reset pulse 16 to 20 mV above VREF in
+       range L, about 2 fC a packet against the 0.1 fC of the ratio budget,
+       because the pulse (44 to 74 ns) ended while the OTA still slewed.
+     - serious
+     - @RV3_FIX@
+     - ``reset_residue_l``, ``reset_residue_h`` and ``fs_ratio`` at every
+       corner
+   * - RV-4
+     - Under the supply square wave the range-L period moved by up to 0.37%
+       at tt, and OUT carried about 10 mVpp.
+     - serious
+     - @RV4_FIX@
+     - ``supply_shift_l``, ``supply_shift_h``, ``ripple_out_l``
+   * - RV-5
+     - The swing error's sigma was 5.3 mV over 29 samples against 4 mV, with
+       the OTA at 3.9 mV and the comparator at 2.7 mV.
+     - serious
+     - @RV5_FIX@
+     - ``swing_error`` over 30 fixed-seed samples, with each block's share
+       printed by the offset bench
+   * - RV-6
+     - Under the range-L full-scale ramp the comparator fired about 3 mV
+       before VTH at tt, so its trip point depended on the ramp rate.
+     - minor
+     - None needed for the 1% limit. The trip point is printed under a fast
+       and a slow ramp and is carried by the model.
+     - ``trip_fast_mv`` and ``trip_slow_mv`` of the comparator bench, and
+       the model's agreement row
+   * - RV-7
+     - The main job ran the 1.15 ms frame bench, about 19 minutes of one
+       core with no sign of progress.
+     - minor
+     - The main job runs the pixel bench with its plot. The whole frame stays
+       a make target.
+     - the README's first command
+   * - RV-8
+     - At ff_hot the range-L packet is 88.8 fC, so OVF sets from about 91% of
+       full scale.
+     - minor
+     - Stated in the datasheet with the model's onset at each corner until
+       the gain trim.
+     - the model's overflow prediction (not built yet, on the pending list)
+   * - RV-9
+     - The comparator's trip point moved with the boosted tail current, from
+       3 mV below VTH at tt to 47 mV below at ff, 85 C and 1.08 V, which
+       moved the packet by up to 12% over temperature.
+     - serious
+     - @RV9_FIX@
+     - ``trip_fast_mv`` and ``trip_slow_mv`` at every corner and crossing
+
+4 Review of the revised plan
+============================
+
+The plan as revised after the first cut was read once more by hand, from its
+recorded figures and the cells, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-10
+     - The OTA's first stage drives Cc at the ramp slope, so the summing node
+       lags VREF in proportion to the current. This acts as a dead time of
+       (1 + Cn/Cint) Cc/gm1, about 25 ns in range L, which is 2.3% of the
+       period at 90% of full scale.
+     - serious
+     - The term is in the linearity and ratio budgets and in the model's
+       dead time, with Cc/gm1 taken from a block run at each corner.
+     - the model's agreement row (not built yet, on the pending list)
+   * - RV-11
+     - The swing-error sizing left out the fold sinks, whose gm is about
+       twice the input pair's, so the OTA alone came to about 4.2 mV.
+     - serious
+     - @RV11_FIX@
+     - ``swing_error``, and the noise densities printed by the loop bench
+   * - RV-12
+     - A reversed sensor current had no clamp. IIN rose past VDD + 0.6 V
+       across thin oxide, because every junction on IIN and INN is n+ in the
+       substrate.
+     - serious
+     - @RV12_FIX@
+     - @RV12_COVER@
+   * - RV-13
+     - The supply ripple's edges cost about 280 timepoints a microsecond, and
+       a sensor started after the bias still charged 5 pF from 0 V.
+     - minor
+     - The ripple starts once VDD is up, and every bench but the pixel bench
+       starts the sensor node at VREF.
+     - the ``timepoints`` figure of the supply bench
+   * - RV-14
+     - The power table totalled less than the first cut measured.
+     - minor
+     - The table was rebased on the measured figure, and the boost covers
+       only the slewing part of the longer pulse.
+     - ``power``
+   * - RV-15
+     - Cint follows the MIM corner, so OVF sets from about 91% of full scale
+       at ff_hot and only near 110% at ss_cold.
+     - minor
+     - The model states the onset at each corner until the gain trim.
+     - the model's overflow record (not built yet, on the pending list)

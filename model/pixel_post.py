@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from model import measure
+from model import measure, timepoints
 
 COUNT_BITS = 10
 READ_DELAY = 1e-6
@@ -60,6 +60,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     for name, value in figures(os.path.join(folder, "pixel_wave.txt"), vdd).items():
         print(f"{name} = {value}")
+    print(f"timepoints = {timepoints.total(os.path.join(folder, 'run.log'))}")
     return 0
 
 

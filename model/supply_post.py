@@ -18,7 +18,7 @@ import sys
 
 import numpy as np
 
-from model import measure
+from model import measure, timepoints
 
 RIPPLE_NAME = re.compile(r"supply_([lh])_phase(\d+)\.txt$")
 PHASES = 8
@@ -58,6 +58,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     for name, value in figures(folder, vdd).items():
         print(f"{name} = {value:.6g}")
+    print(f"timepoints = {timepoints.total(os.path.join(folder, 'run.log'))}")
     return 0
 
 

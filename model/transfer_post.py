@@ -14,7 +14,7 @@ import os
 import re
 import sys
 
-from model import measure
+from model import measure, timepoints
 
 FULL_SCALE = {"l": 100e-9, "h": 800e-9}
 RUN_NAME = re.compile(r"transfer_([lh])_(\d+)\.txt$")
@@ -83,6 +83,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     for name, value in figures(folder, vdd).items():
         print(f"{name} = {value:.6g}")
+    print(f"timepoints = {timepoints.total(os.path.join(folder, 'run.log'))}")
     return 0
 
 
