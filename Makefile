@@ -6,12 +6,13 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/pixel.toml
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl test frame signoff clean
+.PHONY: all rtl layout test frame signoff clean
 
-all: rtl
+all: rtl layout
 
 # ------------------------------------------------------------------------------
 # Logic
@@ -29,6 +30,23 @@ build/rtl/counter_synth.json: rtl/counter.sv rtl/synth.tcl
 
 build/rtl/counter_cells.spice: build/rtl/counter_synth.json rtl/json_to_spice.py
 	$(PYTHON) rtl/json_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+CORE_CELLS := cells/core.spice cells/comparator.spice cells/oneshot.spice
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py $(CORE_CELLS)
+	mkdir -p $(@D)
+	$(KLAYOUT) -rd root=. -rd output=$@ -r layout/core.py
+
+# The picture is committed, so it is remade only by name.
+doc/core_layout.png: build/layout/core.gds layout/plot.py
+	$(KLAYOUT) -rd gds=$< -rd png=$@ \
+	    -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r layout/plot.py
 
 # ------------------------------------------------------------------------------
 # Tests and runs

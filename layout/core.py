@@ -1,0 +1,423 @@
+# ==============================================================================
+# core.py                          drawn comparator and one-shot core
+# ==============================================================================
+# Run as  klayout -zz -rd root=. -rd output=build/layout/core.gds -r layout/core.py
+# with KLAYOUT_PATH set to the kit's klayout folder, so that SG13_dev loads.
+
+import re
+
+import klayout.db as db
+
+# ------------------------------------------------------------------------------
+# Layers and rules (um)
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nsd": (7, 0),
+    "metal1": (8, 0), "psd": (14, 0), "via1": (19, 0), "metal2": (10, 0),
+    "via2": (29, 0), "metal3": (30, 0), "metal3_pin": (30, 2),
+    "nwell": (31, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
+    "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+}
+
+GATE_COLUMN = 0.65      # gate pad and its riser, left of each device
+SLOT_GAP    = 0.40      # between the last stripe of a slot and the next gate
+TRACK_PITCH = 0.50      # Metal3 tracks, 0.2 wide, 0.3 apart
+RAIL_WIDTH  = 0.60      # VDD and VSS tracks
+TAP_Y       = -1.60     # bottom of the tap strip under every device
+NWELL_GAP   = 1.60      # between the NMOS and PMOS groups
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+# Each entry is DEVICE/PIECE/PIECES, one slot of a device split into equal
+# parallel pieces, or "dummy". Devices not named here follow in netlist order.
+
+MATCHED = [
+    "dummy", "comparator.XM1/0/2", "comparator.XM2/0/2",
+    "comparator.XM2/1/2", "comparator.XM1/1/2", "dummy",
+]
+
+NMOS_ORDER = [
+    "comparator.XM5/0/2", "comparator.XM14/0/1", "comparator.XM5/1/2",
+    "comparator.XM6/0/4", "comparator.XM7/0/1", "comparator.XM6/1/4",
+    "comparator.XM8/0/1", "comparator.XM6/2/4", "comparator.XM9/0/1",
+    "comparator.XM6/3/4", "comparator.XM10/0/1",
+]
+
+PMOS_ORDER = [
+    "comparator.XM12/0/2", "comparator.XM13/0/2",
+    "comparator.XM13/1/2", "comparator.XM12/1/2",
+]
+
+# ------------------------------------------------------------------------------
+# Schematic
+# ------------------------------------------------------------------------------
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def value(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise ValueError(f"not a value: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def read_subcircuits(paths):
+    """Subcircuits of the given files as name -> (ports, element lines)."""
+    subcircuits = {}
+    for path in paths:
+        lines = []
+        for line in open(path):
+            line = line.split("*", 1)[0].rstrip() if not line.startswith("*") else ""
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line.strip():
+                lines.append(line.strip())
+        current = None
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                current = words[1]
+                subcircuits[current] = (words[2:], [])
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current:
+                subcircuits[current][1].append(words)
+    return subcircuits
+
+
+def flatten(subcircuits, top):
+    """Transistors and capacitors of the top cell with its nets, wire loads left out."""
+    devices = []
+    ports, elements = subcircuits[top]
+    for words in elements:
+        if "cparasitic" in words:
+            continue
+        kind = words[-1]
+        child_ports, child_elements = subcircuits[kind]
+        instance = words[0][1:]
+        mapping = dict(zip(child_ports, words[1:-1]))
+        for element in child_elements:
+            if "cparasitic" in element:
+                continue
+            model = next(word for word in element[1:] if word.startswith(("sg13_lv", "cap_cmim")))
+            position = element.index(model)
+            nets = [mapping.get(net, f"{instance}_{net}") for net in element[1:position]]
+            params = {key: value(text) for key, text in
+                      (word.split("=") for word in element[position + 1:])}
+            devices.append({"name": f"{instance}.{element[0]}", "model": model,
+                            "nets": nets, **params})
+    return ports, devices
+
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
+        self.risers = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.index[layer]).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, x, y):
+        self.square("metal1", x, y, 0.31)
+        self.square("via1", x, y, 0.19)
+        self.square("metal2", x, y, 0.29)
+
+    def via2(self, x, y):
+        self.square("metal2", x, y, 0.29)
+        self.square("via2", x, y, 0.19)
+        self.square("metal3", x, y, 0.29)
+
+    def via3(self, x, y):
+        self.square("metal3", x, y, 0.29)
+        self.square("via3", x, y, 0.19)
+        self.square("metal4", x, y, 0.29)
+
+    def via4(self, x, y):
+        self.square("metal4", x, y, 0.29)
+        self.square("via4", x, y, 0.19)
+        self.square("metal5", x, y, 0.29)
+
+    def pcell(self, name, params, x, y):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"PCell {name} {params} not made")
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        return cell
+
+    def shapes_of(self, cell, layer, x, y):
+        boxes = []
+        iterator = cell.begin_shapes_rec(self.index[layer])
+        while not iterator.at_end():
+            box = iterator.shape().dbbox().transformed(iterator.dtrans())
+            boxes.append(box.moved(x, y))
+            iterator.next()
+        return boxes
+
+    def riser(self, x, y, net, layer="metal2"):
+        """A vertical wire from (x, y) up to the channel track of its net."""
+        self.risers.append((x, y, net, layer))
+
+
+def micron(value):
+    return f"{value * 1e6:.3f}u"
+
+
+def place_mos(drawing, x0, device):
+    """One transistor in its slot: gate bar, pads and risers. Returns the slot's end."""
+    model = "pmos" if "pmos" in device["model"] else "nmos"
+    drain, gate, source, body = device["nets"]
+    params = {"w": micron(device["w"]), "l": micron(device["l"]), "ng": str(int(device.get("ng", 1)))}
+    x = x0 + GATE_COLUMN
+    cell = drawing.pcell(model, params, x, 0.0)
+    stripes = sorted({(box.left, box.right, box.top) for box in
+                      drawing.shapes_of(cell, "metal1", x, 0.0)})
+    polys = drawing.shapes_of(cell, "gatpoly", x, 0.0)
+    if len(stripes) != int(device.get("ng", 1)) + 1:
+        raise RuntimeError(f"{device['name']}: {len(stripes)} stripes for ng={device.get('ng', 1)}")
+
+    # gate bar and pad
+    gate_x = x0 + 0.25
+    right = max(box.right for box in polys)
+    bar_top = min(-0.07, min(box.bottom for box in polys) + 0.05)
+    drawing.box("gatpoly", x0 + 0.10, -0.58, right, bar_top)
+    drawing.square("cont", gate_x, -0.35, 0.16)
+    drawing.via1(gate_x, -0.35)
+    drawing.riser(gate_x, -0.35, gate)
+
+    # source and drain stripes, alternating
+    for number, (left, stripe_right, top) in enumerate(stripes):
+        center = 0.5 * (left + stripe_right)
+        drawing.box("metal1", center - 0.155, top - 0.10, center + 0.155, top + 0.21)
+        drawing.via1(center, top + 0.055)
+        drawing.riser(center, top + 0.055, source if number % 2 == 0 else drain)
+
+    width = max(box.right for box in drawing.shapes_of(cell, "activ", x, 0.0)) - x
+    return x0 + GATE_COLUMN + width + SLOT_GAP, cell
+
+
+def tap_strip(drawing, left, right, kind):
+    """Substrate (ptap) or well (ntap) contacts in a strip under the devices."""
+    bottom, top = TAP_Y, TAP_Y + 0.30
+    drawing.box("activ", left, bottom, right, top)
+    if kind == "ptap":
+        drawing.box("psd", left - 0.18, bottom - 0.18, right + 0.18, top + 0.18)
+    x = left + 0.20
+    while x + 0.20 <= right:
+        drawing.square("cont", x, bottom + 0.15, 0.16)
+        x += 0.50
+    drawing.box("metal1", left, bottom, right, top)
+
+
+def place_cap(drawing, x0, y0, device):
+    """A MIM unit with its top plate brought out on TopMetal1 to the right."""
+    top_net, bottom_net = device["nets"]
+    width, length = device["w"] * 1e6, device["l"] * 1e6
+    drawing.pcell("cmim", {"w": micron(device["w"]), "l": micron(device["l"])}, x0, y0)
+
+    # bottom plate
+    drawing.via4(x0 - 0.30, y0 - 0.30)
+    drawing.riser(x0 - 0.30, y0 - 0.30, bottom_net, "metal4")
+
+    # top plate through an island of Metal5
+    island = x0 + width + 1.40
+    drawing.box("topmetal1", x0 + 0.24, y0 + 0.24, island + 1.40, y0 + 0.24 + 1.64)
+    drawing.box("metal5", island, y0 - 0.60, island + 1.20, y0 + 2.20)
+    drawing.square("topvia1", island + 0.60, y0 + 1.06, 0.42)
+    drawing.via4(island + 0.60, y0 - 0.30)
+    drawing.riser(island + 0.60, y0 - 0.30, top_net, "metal4")
+    return island + 2.80 + 1.64, y0 + length + 0.60
+
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+
+def assign_tracks(drawing, rails):
+    """Metal3 rows, one a net, shared where the spans keep 0.8 um apart."""
+    spans = {}
+    for x, _, net, _ in drawing.risers:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    ends, row = [], {}
+    for net in rails:
+        ends.append(float("inf"))
+        row[net] = len(ends) - 1
+    for net in sorted((net for net in spans if net not in rails), key=lambda net: spans[net][0]):
+        low, high = spans[net]
+        free = [number for number, end in enumerate(ends) if end + 0.8 < low]
+        if free:
+            row[net] = free[0]
+            ends[free[0]] = high
+        else:
+            ends.append(high)
+            row[net] = len(ends) - 1
+    return spans, row, len(ends)
+
+
+def draw_channel(drawing, floor, rails, ports):
+    """Tracks above the devices, the risers up to them, and the port labels."""
+    spans, row, count = assign_tracks(drawing, rails)
+    left = min(low for low, _ in spans.values()) - 1.0
+    right = max(high for _, high in spans.values()) + 1.0
+
+    centers, y = [], floor + 0.5
+    for number in range(count):
+        width = RAIL_WIDTH if number < len(rails) else 0.20
+        centers.append(y + width / 2)
+        y += width + TRACK_PITCH - 0.20
+
+    for net, (low, high) in spans.items():
+        center = centers[row[net]]
+        half = (RAIL_WIDTH if net in rails else 0.20) / 2
+        start, stop = (left, right) if net in rails else (low - 0.145, high + 0.145)
+        drawing.box("metal3", start, center - half, stop, center + half)
+        if net in ports:
+            drawing.box("metal3_pin", start, center - half, start + 0.6, center + half)
+            drawing.top.shapes(drawing.index["metal3_pin"]).insert(
+                db.DText(net, db.DTrans(start + 0.3, center)))
+
+    for x, y0, net, layer in drawing.risers:
+        target = centers[row[net]]
+        drawing.box(layer, x - 0.10, y0, x + 0.10, target)
+        if layer == "metal2":
+            drawing.via2(x, target)
+        else:
+            drawing.via3(x, target)
+    return y
+
+
+# ------------------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------------------
+
+def slots(by_name, order, placed):
+    """Slots of the placement table, each device split into equal pieces."""
+    result = []
+    for entry in order:
+        if entry == "dummy":
+            result.append(None)
+            continue
+        name, piece, pieces = entry.rsplit("/", 2)
+        device, pieces = by_name[name], int(pieces)
+        fingers = int(device.get("ng", 1))
+        if fingers % pieces and fingers > 1:
+            raise RuntimeError(f"{name}: {fingers} fingers do not split into {pieces}")
+        result.append(dict(device, w=device["w"] / pieces, ng=max(fingers // pieces, 1)))
+        placed.setdefault(name, []).append((int(piece), pieces))
+    return result
+
+
+def check_placed(devices, placed):
+    for name, pieces in placed.items():
+        total = pieces[0][1]
+        if sorted(piece for piece, _ in pieces) != list(range(total)):
+            raise RuntimeError(f"{name}: pieces {pieces} do not make the device")
+    return [device for device in devices if device["name"] not in placed]
+
+
+def place_row(drawing, x, devices):
+    for device in devices:
+        x, _ = place_mos(drawing, x, device)
+    return x
+
+
+def place_group(drawing, x, devices, kind, rail):
+    """A row of one polarity over its tap strip, fed from the rail at its left."""
+    left = x
+    drawing.via1(x + 0.30, TAP_Y + 0.15)
+    drawing.riser(x + 0.30, TAP_Y + 0.15, rail)
+    x = place_row(drawing, x + 0.80, devices)
+    tap_strip(drawing, left, x, kind)
+    return left, x
+
+
+def ring(drawing, left, bottom, right, top, kind, rail):
+    """A closed tap ring 0.3 wide, fed from the rail at its top left corner."""
+    for x1, y1, x2, y2 in ((left, bottom, right, bottom + 0.30), (left, top - 0.30, right, top),
+                           (left, bottom, left + 0.30, top), (right - 0.30, bottom, right, top)):
+        drawing.box("activ", x1, y1, x2, y2)
+        drawing.box("metal1", x1, y1, x2, y2)
+        horizontal = (x2 - x1) > (y2 - y1)
+        position = x1 + 0.20 if horizontal else y1 + 0.70
+        end = x2 - 0.20 if horizontal else y2 - 0.70
+        while position <= end:
+            if horizontal:
+                drawing.square("cont", position, 0.5 * (y1 + y2), 0.16)
+            else:
+                drawing.square("cont", 0.5 * (x1 + x2), position, 0.16)
+            position += 0.50
+        if kind == "ptap":
+            drawing.box("psd", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+    drawing.via1(left + 0.15, top - 0.15)
+    drawing.riser(left + 0.15, top - 0.15, rail)
+
+
+def draw_core(root):
+    subcircuits = read_subcircuits(
+        [f"{root}/cells/{name}.spice" for name in ("core", "comparator", "oneshot")])
+    ports, devices = flatten(subcircuits, "core")
+    by_name = {device["name"]: device for device in devices}
+    for device in devices:
+        if device["model"] == "cap_cmim":
+            continue
+        expected = "VSS" if device["model"] == "sg13_lv_nmos" else "VDD"
+        if device["nets"][3] != expected:
+            raise RuntimeError(f"{device['name']}: body on {device['nets'][3]}, not {expected}")
+
+    placed = {}
+    matched = slots(by_name, MATCHED, placed)
+    template = next(device for device in matched if device)
+    matched = [device or dict(template, name="dummy", nets=["VSS"] * 4) for device in matched]
+    nmos = slots(by_name, NMOS_ORDER, placed)
+    pmos = slots(by_name, PMOS_ORDER, placed)
+    for device in check_placed(devices, placed):
+        {"sg13_lv_nmos": nmos, "sg13_lv_pmos": pmos}.get(device["model"], []).append(device)
+    caps = [device for device in devices if device["model"] == "cap_cmim"]
+
+    drawing = Drawing("core")
+
+    # input pair inside a substrate ring and an n-well guard ring
+    x = place_row(drawing, 2.0, matched)
+    top = max(y for _, y, _, _ in drawing.risers) + 0.30
+    ring(drawing, 1.2, -1.40, x + 0.30, top + 0.60, "ptap", "VSS")
+    guard = (0.0, -2.60, x + 1.50, top + 1.80)
+    ring(drawing, guard[0] + 0.24, guard[1] + 0.24, guard[2] - 0.24, guard[3] - 0.24, "ntap", "VDD")
+    left, bottom, right, upper = guard
+    for box in ((left, bottom, right, bottom + 0.78), (left, upper - 0.78, right, upper),
+                (left, bottom, left + 0.78, upper), (right - 0.78, bottom, right, upper)):
+        drawing.box("nwell", *box)
+
+    # the other transistors, NMOS then PMOS
+    _, x = place_group(drawing, right + 1.0, nmos, "ptap", "VSS")
+    well_left, x = place_group(drawing, x + NWELL_GAP, pmos, "ntap", "VDD")
+    tops = [y for _, y, _, layer in drawing.risers if layer == "metal2"]
+    pmos_tops = [y for x_riser, y, _, layer in drawing.risers if x_riser > well_left]
+    drawing.box("nwell", well_left - 0.31, TAP_Y - 0.31, x + 0.31, max(pmos_tops) - 0.055 + 0.31)
+
+    # timing capacitors under the one-shot, away from the input pair
+    cap_x = right + 30.0
+    for device in caps:
+        length = device["l"] * 1e6
+        cap_x, _ = place_cap(drawing, cap_x, TAP_Y - 2.0 - length, device)
+
+    draw_channel(drawing, max(tops) + 0.40, ["VSS", "VDD"], ports)
+    return drawing
+
+
+drawing = draw_core(root)
+drawing.layout.write(output)
