@@ -24,31 +24,37 @@ GATE_COLUMN = 0.65      # gate pad and its riser, left of each device
 SLOT_GAP    = 0.40      # between the last stripe of a slot and the next gate
 TRACK_PITCH = 0.50      # Metal3 tracks, 0.2 wide, 0.3 apart
 RAIL_WIDTH  = 0.60      # VDD and VSS tracks
-TAP_Y       = -1.60     # bottom of the tap strip under every device
-NWELL_GAP   = 1.60      # between the NMOS and PMOS groups
+TAP_DEPTH   = 1.60      # tap strip, from the device edge to its far side
+BLOCK_GAP   = 2.00      # between the comparator and the one-shot
 
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
-# Each entry is DEVICE/PIECE/PIECES, one slot of a device split into equal
-# parallel pieces, or "dummy". Devices not named here follow in netlist order.
+# NMOS sit under the routing channel and PMOS, mirrored, over it, each block
+# over its own span. Each entry is DEVICE/PIECE/PIECES, one slot of a device
+# split into equal parallel pieces, or "dummy". Devices not named here follow
+# their block's entries in netlist order.
 
 MATCHED = [
     "dummy", "comparator.XM1/0/2", "comparator.XM2/0/2",
     "comparator.XM2/1/2", "comparator.XM1/1/2", "dummy",
 ]
 
-NMOS_ORDER = [
-    "comparator.XM5/0/2", "comparator.XM14/0/1", "comparator.XM5/1/2",
-    "comparator.XM6/0/4", "comparator.XM7/0/1", "comparator.XM6/1/4",
-    "comparator.XM8/0/1", "comparator.XM6/2/4", "comparator.XM9/0/1",
-    "comparator.XM6/3/4", "comparator.XM10/0/1",
-]
-
-PMOS_ORDER = [
-    "comparator.XM12/0/2", "comparator.XM13/0/2",
-    "comparator.XM13/1/2", "comparator.XM12/1/2",
-]
+ORDER = {
+    "comparator": {
+        "nmos": [
+            "comparator.XM5/0/2", "comparator.XM14/0/1", "comparator.XM5/1/2",
+            "comparator.XM6/0/4", "comparator.XM7/0/1", "comparator.XM6/1/4",
+            "comparator.XM8/0/1", "comparator.XM6/2/4", "comparator.XM9/0/1",
+            "comparator.XM6/3/4", "comparator.XM10/0/1",
+        ],
+        "pmos": [
+            "comparator.XM12/0/2", "comparator.XM13/0/2",
+            "comparator.XM13/1/2", "comparator.XM12/1/2",
+        ],
+    },
+    "oneshot": {"nmos": [], "pmos": []},
+}
 
 # ------------------------------------------------------------------------------
 # Schematic
@@ -124,42 +130,40 @@ class Drawing:
         self.top = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
         self.risers = []
+        self.flip = None
 
     def box(self, layer, x1, y1, x2, y2):
+        if self.flip is not None:
+            y1, y2 = self.flip - y1, self.flip - y2
         self.top.shapes(self.index[layer]).insert(
             db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def via1(self, x, y):
-        self.square("metal1", x, y, 0.31)
-        self.square("via1", x, y, 0.19)
-        self.square("metal2", x, y, 0.29)
-
-    def via2(self, x, y):
-        self.square("metal2", x, y, 0.29)
-        self.square("via2", x, y, 0.19)
-        self.square("metal3", x, y, 0.29)
-
-    def via3(self, x, y):
-        self.square("metal3", x, y, 0.29)
-        self.square("via3", x, y, 0.19)
-        self.square("metal4", x, y, 0.29)
-
-    def via4(self, x, y):
-        self.square("metal4", x, y, 0.29)
-        self.square("via4", x, y, 0.19)
-        self.square("metal5", x, y, 0.29)
+    def via(self, x, y, lower, upper):
+        """A stack of vias from metal LOWER up to metal UPPER, with pads."""
+        self.square("metal1" if lower == 1 else f"metal{lower}", x, y, 0.31 if lower == 1 else 0.29)
+        for level in range(lower, upper):
+            self.square(f"via{level}", x, y, 0.19)
+            if level + 1 < upper:
+                self.box(f"metal{level + 1}", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+            else:
+                self.square(f"metal{level + 1}", x, y, 0.29)
 
     def pcell(self, name, params, x, y):
         cell = self.layout.create_cell(name, "SG13_dev", params)
         if cell is None:
             raise RuntimeError(f"PCell {name} {params} not made")
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        if self.flip is None:
+            trans = db.DTrans(x, y)
+        else:
+            trans = db.DTrans(db.DTrans.M0, x, self.flip - y)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
         return cell
 
     def shapes_of(self, cell, layer, x, y):
+        """Boxes of a PCell in the unflipped frame of the caller."""
         boxes = []
         iterator = cell.begin_shapes_rec(self.index[layer])
         while not iterator.at_end():
@@ -168,8 +172,10 @@ class Drawing:
             iterator.next()
         return boxes
 
-    def riser(self, x, y, net, layer="metal2"):
-        """A vertical wire from (x, y) up to the channel track of its net."""
+    def riser(self, x, y, net, layer):
+        """A vertical wire from (x, y) to the channel track of its net."""
+        if self.flip is not None:
+            y = self.flip - y
         self.risers.append((x, y, net, layer))
 
 
@@ -177,10 +183,11 @@ def micron(value):
     return f"{value * 1e6:.3f}u"
 
 
-def place_mos(drawing, x0, device):
+def place_mos(drawing, x0, device, riser_layer):
     """One transistor in its slot: gate bar, pads and risers. Returns the slot's end."""
     model = "pmos" if "pmos" in device["model"] else "nmos"
-    drain, gate, source, body = device["nets"]
+    drain, gate, source, _ = device["nets"]
+    upper = int(riser_layer[-1])
     params = {"w": micron(device["w"]), "l": micron(device["l"]), "ng": str(int(device.get("ng", 1)))}
     x = x0 + GATE_COLUMN
     cell = drawing.pcell(model, params, x, 0.0)
@@ -196,41 +203,60 @@ def place_mos(drawing, x0, device):
     bar_top = min(-0.07, min(box.bottom for box in polys) + 0.05)
     drawing.box("gatpoly", x0 + 0.10, -0.58, right, bar_top)
     drawing.square("cont", gate_x, -0.35, 0.16)
-    drawing.via1(gate_x, -0.35)
-    drawing.riser(gate_x, -0.35, gate)
+    drawing.via(gate_x, -0.35, 1, upper)
+    drawing.riser(gate_x, -0.35, gate, riser_layer)
 
     # source and drain stripes, alternating
     for number, (left, stripe_right, top) in enumerate(stripes):
         center = 0.5 * (left + stripe_right)
         drawing.box("metal1", center - 0.155, top - 0.10, center + 0.155, top + 0.21)
-        drawing.via1(center, top + 0.055)
-        drawing.riser(center, top + 0.055, source if number % 2 == 0 else drain)
+        drawing.via(center, top + 0.055, 1, upper)
+        drawing.riser(center, top + 0.055, source if number % 2 == 0 else drain, riser_layer)
 
     width = max(box.right for box in drawing.shapes_of(cell, "activ", x, 0.0)) - x
-    return x0 + GATE_COLUMN + width + SLOT_GAP, cell
+    height = max(top for _, _, top in stripes) + 0.21
+    return x0 + GATE_COLUMN + width + SLOT_GAP, height
 
 
-def tap_strip(drawing, left, right, kind):
-    """Substrate (ptap) or well (ntap) contacts in a strip under the devices."""
-    bottom, top = TAP_Y, TAP_Y + 0.30
-    drawing.box("activ", left, bottom, right, top)
+def contacts(drawing, x1, y1, x2, y2):
+    """A row of contacts along a tap side, clear of the corners."""
+    if x2 - x1 > y2 - y1:
+        position, end = x1 + 0.20, x2 - 0.20
+        while position <= end:
+            drawing.square("cont", position, 0.5 * (y1 + y2), 0.16)
+            position += 0.50
+    else:
+        position, end = y1 + 0.70, y2 - 0.70
+        while position <= end:
+            drawing.square("cont", 0.5 * (x1 + x2), position, 0.16)
+            position += 0.50
+
+
+def tap(drawing, x1, y1, x2, y2, kind):
+    drawing.box("activ", x1, y1, x2, y2)
+    drawing.box("metal1", x1, y1, x2, y2)
+    contacts(drawing, x1, y1, x2, y2)
     if kind == "ptap":
-        drawing.box("psd", left - 0.18, bottom - 0.18, right + 0.18, top + 0.18)
-    x = left + 0.20
-    while x + 0.20 <= right:
-        drawing.square("cont", x, bottom + 0.15, 0.16)
-        x += 0.50
-    drawing.box("metal1", left, bottom, right, top)
+        drawing.box("psd", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+
+
+def ring(drawing, left, bottom, right, top, kind, rail):
+    """A closed tap ring 0.3 wide, fed from the rail at its top left corner."""
+    for side in ((left, bottom, right, bottom + 0.30), (left, top - 0.30, right, top),
+                 (left, bottom, left + 0.30, top), (right - 0.30, bottom, right, top)):
+        tap(drawing, *side, kind)
+    drawing.via(left + 0.15, top - 0.15, 1, 2)
+    drawing.riser(left + 0.15, top - 0.15, rail, "metal2")
 
 
 def place_cap(drawing, x0, y0, device):
     """A MIM unit with its top plate brought out on TopMetal1 to the right."""
     top_net, bottom_net = device["nets"]
-    width, length = device["w"] * 1e6, device["l"] * 1e6
+    width = device["w"] * 1e6
     drawing.pcell("cmim", {"w": micron(device["w"]), "l": micron(device["l"])}, x0, y0)
 
     # bottom plate
-    drawing.via4(x0 - 0.30, y0 - 0.30)
+    drawing.via(x0 - 0.30, y0 - 0.30, 4, 5)
     drawing.riser(x0 - 0.30, y0 - 0.30, bottom_net, "metal4")
 
     # top plate through an island of Metal5
@@ -238,9 +264,9 @@ def place_cap(drawing, x0, y0, device):
     drawing.box("topmetal1", x0 + 0.24, y0 + 0.24, island + 1.40, y0 + 0.24 + 1.64)
     drawing.box("metal5", island, y0 - 0.60, island + 1.20, y0 + 2.20)
     drawing.square("topvia1", island + 0.60, y0 + 1.06, 0.42)
-    drawing.via4(island + 0.60, y0 - 0.30)
+    drawing.via(island + 0.60, y0 - 0.30, 4, 5)
     drawing.riser(island + 0.60, y0 - 0.30, top_net, "metal4")
-    return island + 2.80 + 1.64, y0 + length + 0.60
+    return island + 2.80 + 1.64
 
 
 # ------------------------------------------------------------------------------
@@ -257,7 +283,7 @@ def assign_tracks(drawing, rails):
     for net in rails:
         ends.append(float("inf"))
         row[net] = len(ends) - 1
-    for net in sorted((net for net in spans if net not in rails), key=lambda net: spans[net][0]):
+    for net in sorted((net for net in spans if net not in rails), key=lambda net: (spans[net][0], net)):
         low, high = spans[net]
         free = [number for number, end in enumerate(ends) if end + 0.8 < low]
         if free:
@@ -269,17 +295,21 @@ def assign_tracks(drawing, rails):
     return spans, row, len(ends)
 
 
-def draw_channel(drawing, floor, rails, ports):
-    """Tracks above the devices, the risers up to them, and the port labels."""
-    spans, row, count = assign_tracks(drawing, rails)
-    left = min(low for low, _ in spans.values()) - 1.0
-    right = max(high for _, high in spans.values()) + 1.0
-
+def channel_rows(floor, count, rails):
     centers, y = [], floor + 0.5
     for number in range(count):
         width = RAIL_WIDTH if number < len(rails) else 0.20
         centers.append(y + width / 2)
         y += width + TRACK_PITCH - 0.20
+    return centers, y + 0.5
+
+
+def draw_channel(drawing, floor, rails, ports):
+    """Tracks between the tiers, the risers to them, and the port labels."""
+    spans, row, count = assign_tracks(drawing, rails)
+    centers, _ = channel_rows(floor, count, rails)
+    left = min(low for low, _ in spans.values()) - 1.0
+    right = max(high for _, high in spans.values()) + 1.0
 
     for net, (low, high) in spans.items():
         center = centers[row[net]]
@@ -294,11 +324,10 @@ def draw_channel(drawing, floor, rails, ports):
     for x, y0, net, layer in drawing.risers:
         target = centers[row[net]]
         drawing.box(layer, x - 0.10, y0, x + 0.10, target)
-        if layer == "metal2":
-            drawing.via2(x, target)
+        if layer == "metal4":
+            drawing.via(x, target, 3, 4)
         else:
-            drawing.via3(x, target)
-    return y
+            drawing.via(x, target, 2, 3)
 
 
 # ------------------------------------------------------------------------------
@@ -322,49 +351,21 @@ def slots(by_name, order, placed):
     return result
 
 
-def check_placed(devices, placed):
+def rest(devices, placed, block, model):
+    """Devices of a block and polarity that the table leaves out, in netlist order."""
     for name, pieces in placed.items():
-        total = pieces[0][1]
-        if sorted(piece for piece, _ in pieces) != list(range(total)):
+        if sorted(piece for piece, _ in pieces) != list(range(pieces[0][1])):
             raise RuntimeError(f"{name}: pieces {pieces} do not make the device")
-    return [device for device in devices if device["name"] not in placed]
+    return [device for device in devices if device["name"] not in placed
+            and device["name"].startswith(block + ".") and device["model"] == model]
 
 
-def place_row(drawing, x, devices):
+def place_row(drawing, x, devices, riser_layer):
+    height = 0.0
     for device in devices:
-        x, _ = place_mos(drawing, x, device)
-    return x
-
-
-def place_group(drawing, x, devices, kind, rail):
-    """A row of one polarity over its tap strip, fed from the rail at its left."""
-    left = x
-    drawing.via1(x + 0.30, TAP_Y + 0.15)
-    drawing.riser(x + 0.30, TAP_Y + 0.15, rail)
-    x = place_row(drawing, x + 0.80, devices)
-    tap_strip(drawing, left, x, kind)
-    return left, x
-
-
-def ring(drawing, left, bottom, right, top, kind, rail):
-    """A closed tap ring 0.3 wide, fed from the rail at its top left corner."""
-    for x1, y1, x2, y2 in ((left, bottom, right, bottom + 0.30), (left, top - 0.30, right, top),
-                           (left, bottom, left + 0.30, top), (right - 0.30, bottom, right, top)):
-        drawing.box("activ", x1, y1, x2, y2)
-        drawing.box("metal1", x1, y1, x2, y2)
-        horizontal = (x2 - x1) > (y2 - y1)
-        position = x1 + 0.20 if horizontal else y1 + 0.70
-        end = x2 - 0.20 if horizontal else y2 - 0.70
-        while position <= end:
-            if horizontal:
-                drawing.square("cont", position, 0.5 * (y1 + y2), 0.16)
-            else:
-                drawing.square("cont", 0.5 * (x1 + x2), position, 0.16)
-            position += 0.50
-        if kind == "ptap":
-            drawing.box("psd", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
-    drawing.via1(left + 0.15, top - 0.15)
-    drawing.riser(left + 0.15, top - 0.15, rail)
+        x, tall = place_mos(drawing, x, device, riser_layer)
+        height = max(height, tall)
+    return x, height
 
 
 def draw_core(root):
@@ -383,39 +384,71 @@ def draw_core(root):
     matched = slots(by_name, MATCHED, placed)
     template = next(device for device in matched if device)
     matched = [device or dict(template, name="dummy", nets=["VSS"] * 4) for device in matched]
-    nmos = slots(by_name, NMOS_ORDER, placed)
-    pmos = slots(by_name, PMOS_ORDER, placed)
-    for device in check_placed(devices, placed):
-        {"sg13_lv_nmos": nmos, "sg13_lv_pmos": pmos}.get(device["model"], []).append(device)
+    rows = {"nmos": {}, "pmos": {}}
+    for block in ("comparator", "oneshot"):
+        for kind, model in (("nmos", "sg13_lv_nmos"), ("pmos", "sg13_lv_pmos")):
+            rows[kind][block] = slots(by_name, ORDER[block][kind], placed)
+    for block in ("comparator", "oneshot"):
+        for kind, model in (("nmos", "sg13_lv_nmos"), ("pmos", "sg13_lv_pmos")):
+            rows[kind][block] += rest(devices, placed, block, model)
     caps = [device for device in devices if device["model"] == "cap_cmim"]
 
     drawing = Drawing("core")
 
     # input pair inside a substrate ring and an n-well guard ring
-    x = place_row(drawing, 2.0, matched)
-    top = max(y for _, y, _, _ in drawing.risers) + 0.30
-    ring(drawing, 1.2, -1.40, x + 0.30, top + 0.60, "ptap", "VSS")
-    guard = (0.0, -2.60, x + 1.50, top + 1.80)
-    ring(drawing, guard[0] + 0.24, guard[1] + 0.24, guard[2] - 0.24, guard[3] - 0.24, "ntap", "VDD")
+    x, height = place_row(drawing, 2.0, matched, "metal2")
+    ring(drawing, 1.2, -1.40, x + 0.30, height + 0.90, "ptap", "VSS")
+    guard = (0.0, -2.60, x + 1.50, height + 2.10)
     left, bottom, right, upper = guard
+    ring(drawing, left + 0.24, bottom + 0.24, right - 0.24, upper - 0.24, "ntap", "VDD")
     for box in ((left, bottom, right, bottom + 0.78), (left, upper - 0.78, right, upper),
                 (left, bottom, left + 0.78, upper), (right - 0.78, bottom, right, upper)):
         drawing.box("nwell", *box)
+    nmos_top = upper
 
-    # the other transistors, NMOS then PMOS
-    _, x = place_group(drawing, right + 1.0, nmos, "ptap", "VSS")
-    well_left, x = place_group(drawing, x + NWELL_GAP, pmos, "ntap", "VDD")
-    tops = [y for _, y, _, layer in drawing.risers if layer == "metal2"]
-    pmos_tops = [y for x_riser, y, _, layer in drawing.risers if x_riser > well_left]
-    drawing.box("nwell", well_left - 0.31, TAP_Y - 0.31, x + 0.31, max(pmos_tops) - 0.055 + 0.31)
+    # NMOS tier, each block over its own substrate strip
+    starts, x = {}, right + 1.0
+    for block in ("comparator", "oneshot"):
+        starts[block] = x
+        drawing.via(x + 0.30, -TAP_DEPTH + 0.15, 1, 2)
+        drawing.riser(x + 0.30, -TAP_DEPTH + 0.15, "VSS", "metal2")
+        x, height = place_row(drawing, x + 0.80, rows["nmos"][block], "metal2")
+        tap(drawing, starts[block], -TAP_DEPTH, x, -TAP_DEPTH + 0.30, "ptap")
+        nmos_top = max(nmos_top, height)
+        x += BLOCK_GAP
+    nmos_end = x
 
-    # timing capacitors under the one-shot, away from the input pair
-    cap_x = right + 30.0
+    # channel rows, sized before the PMOS tier is drawn above them
+    plan = Drawing("plan")
+    pmos_x, plan_end, tallest = {}, 0.0, 0.0
+    for block in ("comparator", "oneshot"):
+        pmos_x[block] = max(starts[block] if block == "oneshot" else 0.0, plan_end)
+        plan_end, tall = place_row(plan, pmos_x[block] + 0.80, rows["pmos"][block], "metal4")
+        plan_end += BLOCK_GAP
+        tallest = max(tallest, tall)
+    cap_x = max(nmos_end, plan_end) + 1.0
     for device in caps:
-        length = device["l"] * 1e6
-        cap_x, _ = place_cap(drawing, cap_x, TAP_Y - 2.0 - length, device)
+        cap_x = place_cap(drawing, cap_x, -TAP_DEPTH - 2.0 - device["l"] * 1e6, device)
+    floor = nmos_top + 0.40
+    planned = [(x_riser, floor, net, layer) for x_riser, _, net, layer in plan.risers]
+    planned += [(pmos_x[block] + 0.30, floor, "VDD", "metal4") for block in pmos_x]
+    drawing.risers += planned
+    _, _, count = assign_tracks(drawing, ["VSS", "VDD"])
+    del drawing.risers[-len(planned):]
+    _, ceiling = channel_rows(floor, count, ["VSS", "VDD"])
 
-    draw_channel(drawing, max(tops) + 0.40, ["VSS", "VDD"], ports)
+    # PMOS tier, mirrored over the channel, in one n-well under a well strip
+    drawing.flip = ceiling + 0.40 + tallest
+    for block in ("comparator", "oneshot"):
+        start = pmos_x[block]
+        drawing.via(start + 0.30, -TAP_DEPTH + 0.15, 1, 4)
+        drawing.riser(start + 0.30, -TAP_DEPTH + 0.15, "VDD", "metal4")
+        end, _ = place_row(drawing, start + 0.80, rows["pmos"][block], "metal4")
+        tap(drawing, start, -TAP_DEPTH, end, -TAP_DEPTH + 0.30, "ntap")
+    drawing.box("nwell", -0.31, -TAP_DEPTH - 0.31, end + 0.31, tallest + 0.31)
+    drawing.flip = None
+
+    draw_channel(drawing, floor, ["VSS", "VDD"], ports)
     return drawing
 
 
