@@ -10,7 +10,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl layout test frame signoff clean
+.PHONY: all rtl layout test frame pixel crossings signoff clean
 
 all: rtl layout
 
@@ -55,13 +55,30 @@ doc/core_layout.png: build/layout/core.gds layout/plot.py
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
+PIXEL_RUN := build/signoff/pixel.sim.pixel/spec/pixel/tt
 FRAME_RUN := build/signoff/pixel.sim.frame/spec/frame/tt
 
-frame: rtl
+pixel: rtl layout
+	$(SIGNOFF) sim $(CONFIG) pixel --corner tt
+	$(PYTHON) -m model.plot_frame $(PIXEL_RUN)/pixel_ramp.txt build/pixel_ramp.png \
+	    --start 40e-6 --title "Range L at 90 nA after power-up, tt (pixel bench)"
+
+frame: rtl layout
 	$(SIGNOFF) sim $(CONFIG) frame --corner tt
 	$(PYTHON) -m model.plot_frame $(FRAME_RUN)/frame_wave.txt build/frame_ramp.png
 
-signoff: rtl
+# Corner crossings, run once outside CI; each bench runs at every corner of
+# the crossings configuration and leaves its figures in its run folder.
+CROSSING_BENCHES := startup loop comparator oneshot reset
+
+crossings: rtl
+	status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	    $(SIGNOFF) sim crossings/crossings.toml $$bench || status=1; \
+	done; \
+	exit $$status
+
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -47,9 +47,10 @@ Adac      [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d_ovf] [a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 o
 
 .control
 set num_threads=1
-save v(spike) v(frame) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(a7) v(a8) v(a9) v(ovf)
+save v(spike) v(frame) v(xpix.out) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(a7) v(a8) v(a9) v(ovf)
 tran 5n 153u 0 20n
 rusage tranpoints traniter
 wrdata pixel_wave.txt v(spike) v(frame) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(a7) v(a8) v(a9) v(ovf)
+wrdata pixel_ramp.txt v(xpix.out) v(spike)
 .endc
 .end

@@ -1,7 +1,7 @@
 # ==============================================================================
 # plot_frame.py                      integrator ramp and spikes of a frame run
 # ==============================================================================
-"""Plot OUT and SPIKE over a short window of the frame bench's waveform."""
+"""Plot OUT and SPIKE over a short window of a pixel waveform."""
 
 import argparse
 import sys
@@ -16,10 +16,11 @@ from model import measure  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("wave", help="frame_wave.txt of the frame bench")
+    parser.add_argument("wave", help="OUT and SPIKE as written by wrdata")
     parser.add_argument("image")
     parser.add_argument("--start", type=float, default=100e-6)
     parser.add_argument("--length", type=float, default=12e-6)
+    parser.add_argument("--title", default="Range L at 50 nA, tt, schematic (frame bench)")
     arguments = parser.parse_args()
 
     table = measure.read_table(arguments.wave, 2)
@@ -37,7 +38,7 @@ def main():
     axes[1].plot(time, table[window, 2], color="tab:red")
     axes[1].set_ylabel("SPIKE (V)")
     axes[1].set_xlabel(f"time from {arguments.start * 1e6:.0f} us (us)")
-    figure.suptitle("Range L at 50 nA, tt, schematic (frame bench)", fontsize=9)
+    figure.suptitle(arguments.title, fontsize=9)
     figure.tight_layout()
     figure.savefig(arguments.image, dpi=80)
     return 0
