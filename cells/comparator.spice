@@ -7,15 +7,19 @@
 * ------------------------------------------------------------------------------
 * Input pair and mirror load
 * ------------------------------------------------------------------------------
-* 8 um2 a side for matching
-XM1    out1    INP     tail    VSS  sg13_lv_nmos w=4u    l=2u          as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
-XM2    load    INN     tail    VSS  sg13_lv_nmos w=4u    l=2u          as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
-* Kept small so the load pole stays near 3 ns at ss_cold; in moderate
-* inversion its offset share stays under 1 mV.
-XM3    out1    load    VDD     VDD  sg13_lv_pmos w=1u    l=1.5u        as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-XM4    load    load    VDD     VDD  sg13_lv_pmos w=1u    l=1.5u        as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-* boosted tail, 16 times the offset-pair current
-XM5    tail    mirror  VSS     VSS  sg13_lv_nmos w=6.4u  l=0.5u  ng=16 as=1.336p  ad=1.216p  ps=13.88u  pd=12.48u
+* 16 um2 a side, two fingers in each half of the common-centroid quad
+XM1    out1    INP     tail    VSS  sg13_lv_nmos w=8u    l=2u    ng=4  as=2.12p   ad=1.52p   ps=14.12u  pd=9.52u
+XM2    load    INN     tail    VSS  sg13_lv_nmos w=8u    l=2u    ng=4  as=2.12p   ad=1.52p   ps=14.12u  pd=9.52u
+* 4 um2 a side keeps the load's offset share below the pair's. A longer load
+* would take the headroom of the pair and of XM15 at 1.08 V.
+XM3    out1    load    VDD     VDD  sg13_lv_pmos w=4u    l=1u    ng=4  as=1.06p   ad=0.76p   ps=8.12u   pd=5.52u
+XM4    load    load    VDD     VDD  sg13_lv_pmos w=4u    l=1u    ng=4  as=1.06p   ad=0.76p   ps=8.12u   pd=5.52u
+* Holds out1 near tail + |VTP| while INP is far below VTH, which halves the
+* swing of the decision. It carries no current when out1 equals load, so it
+* cannot move the trip point.
+XM22   load    tail    out1    VDD  sg13_lv_pmos w=0.3u  l=0.5u        as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+* boosted tail, 24 times the offset-pair current
+XM5    tail    mirror  VSS     VSS  sg13_lv_nmos w=9.6u  l=0.5u  ng=24 as=1.944p  ad=1.824p  ps=20.12u  pd=18.72u
 
 * ------------------------------------------------------------------------------
 * Offset pair
@@ -40,9 +44,13 @@ XM14   mirror  mirror  VSS     VSS  sg13_lv_nmos w=0.4u  l=0.5u        as=0.136p
 * ------------------------------------------------------------------------------
 * Output stages
 * ------------------------------------------------------------------------------
-* gain stage, current bounded by the sink
-XM15   gain    out1    VDD     VDD  sg13_lv_pmos w=0.5u  l=0.25u       as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
-XM16   gain    NB      VSS     VSS  sg13_lv_nmos w=1u    l=2u          as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
+* The sink is an eighth of the tail and XM15 is one of the load's four
+* fingers, so at balance XM15 carries exactly the sink current whatever the
+* tail current is, and the trip point stays at out1 = load.
+XM15   gain    out1    VDD     VDD  sg13_lv_pmos w=1u    l=1u          as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
+XM16   gain    mirror  VSS     VSS  sg13_lv_nmos w=1.2u  l=0.5u  ng=3  as=0.288p  ad=0.288p  ps=3.04u   pd=3.04u
+* keeps gain low while the tail is off, about 3% of the sink at balance
+XM21   gain    NB      VSS     VSS  sg13_lv_nmos w=0.3u  l=8u          as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
 * long first inverter against crowbar on the slow fall
 XM17   buffer  gain    VSS     VSS  sg13_lv_nmos w=0.3u  l=0.5u        as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
 XM18   buffer  gain    VDD     VDD  sg13_lv_pmos w=0.3u  l=0.5u        as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
