@@ -49,7 +49,7 @@ XM14   mirror  mirror  VSS     VSS  sg13_lv_nmos w=0.4u  l=0.5u        as=0.136p
 * tail current is, and the trip point stays at out1 = load.
 XM15   gain    out1    VDD     VDD  sg13_lv_pmos w=1u    l=1u          as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
 XM16   gain    mirror  VSS     VSS  sg13_lv_nmos w=1.2u  l=0.5u  ng=3  as=0.288p  ad=0.288p  ps=3.04u   pd=3.04u
-* keeps gain low while the tail is off, about 3% of the sink at balance
+* keeps gain low while the tail is off, about 4% of the sink at balance
 XM21   gain    NB      VSS     VSS  sg13_lv_nmos w=0.3u  l=8u          as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
 * long first inverter against crowbar on the slow fall
 XM17   buffer  gain    VSS     VSS  sg13_lv_nmos w=0.3u  l=0.5u        as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
