@@ -11,17 +11,19 @@
 * tail, six units on PB
 XMtail    tail         PB       VDD          VDD   sg13_lv_pmos w=12u l=2u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 
-* input pair in its own well, 4 um2 a device for offset
-XMinp     fold_stage   INP      tail         tail  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMinn     fold_mirror  INN      tail         tail  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* input pair in its own well, 8 um2 a device for offset and flicker
+XMinp     fold_stage   INP      tail         tail  sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMinn     fold_mirror  INN      tail         tail  sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 
-* fold sinks, 12 um2 a device for offset
-XMsinkm   fold_mirror  NB       VSS          VSS   sg13_lv_nmos w=6u l=2u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMsinks   fold_stage   NB       VSS          VSS   sg13_lv_nmos w=6u l=2u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+* Fold sinks in strong inversion on their own gate line, two 1/20 um fingers
+* each, so their gm is about a third of the pair's and 40 um2 hold their share
+* of offset and noise below the pair's.
+XMsinkm   fold_mirror  sink_gate VSS         VSS   sg13_lv_nmos w=2u l=20u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
+XMsinks   fold_stage   sink_gate VSS         VSS   sg13_lv_nmos w=2u l=20u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
 
 * nmos cascodes
-XMcasnm   mirror       NC       fold_mirror  VSS   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMcasns   stage        NC       fold_stage   VSS   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMcasnm   mirror       fold_gate fold_mirror VSS   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMcasns   stage        fold_gate fold_stage  VSS   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * pmos cascodes
 XMcaspm   mirror       PC       load_mirror  VDD   sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -30,6 +32,26 @@ XMcasps   stage        PC       load_stage   VDD   sg13_lv_pmos w=6u l=1u as=2.0
 * mirror loads
 XMloadm   load_mirror  mirror   VDD          VDD   sg13_lv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 XMloads   load_stage   mirror   VDD          VDD   sg13_lv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+
+* ------------------------------------------------------------------------------
+* Fold sink and cascode gates
+* ------------------------------------------------------------------------------
+* One unit from PB runs through a cascode diode over a three-finger series copy
+* of the sinks, which sets the sinks at one sixth of their current. The fold
+* nodes then sit near the sinks' own gate voltage, above their saturation
+* voltage at every corner, where NC would leave them in triode.
+
+XMfeed    fold_gate    PB       VDD          VDD   sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* wide, so the fold nodes sit about 80 mV below the sink gate
+XMcasd    fold_gate    fold_gate sink_gate   VSS   sg13_lv_nmos w=12u l=2u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+
+XMsinkd1  sink_gate    sink_gate sink_tap1   VSS   sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsinkd2  sink_tap1    sink_gate sink_tap2   VSS   sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsinkd3  sink_tap2    sink_gate VSS         VSS   sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+XCwsg     sink_gate    VSS      cparasitic c=5f
+XCwfg     fold_gate    VSS      cparasitic c=5f
 
 * ------------------------------------------------------------------------------
 * Output stage
