@@ -17,6 +17,12 @@ XMinvn    rangeb       RANGE    VSS          VSS   sg13_lv_nmos w=0.5u l=0.13u a
 XMiso     INN          ISOB     IIN          VSS   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMisod    INN          ISO      INN          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* A reversed sensor current leaves OUT at its low rail and ISO closed, so IIN
+* charges up until this p+ to n-well diode clamps it near VDD + 0.6 V. Every
+* other junction on IIN and INN is n+ in the substrate. The 12 x 12 um anode keeps
+* the forward drop near 0.69 V at 100 nA and -20 C, and its leakage in fA.
+XDclamp   IIN          VDD      dpantenna l=12u w=12u
+
 * ------------------------------------------------------------------------------
 * Unit 0, always across the amplifier
 * ------------------------------------------------------------------------------

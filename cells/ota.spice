@@ -50,6 +50,11 @@ XMsinkd1  sink_gate    sink_gate sink_tap1   VSS   sg13_lv_nmos w=1u l=20u as=0.
 XMsinkd2  sink_tap1    sink_gate sink_tap2   VSS   sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsinkd3  sink_tap2    sink_gate VSS         VSS   sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* The feed couples VDD into the cascode gate through its drain junction, and
+* the fold nodes follow that gate. Without the 0.5 pF it carried 7% of the
+* 10 MHz supply ripple onto both folds and, through Cc, onto OUT.
+XCfg      fold_gate    VSS      cap_cmim w=18u l=18u
+
 XCwsg     sink_gate    VSS      cparasitic c=5f
 XCwfg     fold_gate    VSS      cparasitic c=5f
 
