@@ -13,10 +13,10 @@ CTIA loop gain by double injection at the OTA output
 * solved alone: an operating point that holds two copies or more, each with
 * its own bias cell, does not converge at ss_cold.
 
-.param measure_gain=0 range_level=0 reset_level=0 isense=50n
-.param vinject=1 iinject=0
+.param measure_gain=0 range_level=0 reset_level=0 boost_level=0 isense=50n
+.param vinject=1 iinject=0 vsupply=0
 
-Vdd       vdd          0            {vdd}
+Vdd       vdd          0            dc {vdd} ac {vsupply}
 
 .if (measure_gain == 0)
 
@@ -29,7 +29,7 @@ Vrst      rst          0            {vdd*reset_level}
 Vrstb     rstb         0            {vdd*(1 - reset_level)}
 Viso      iso          0            {vdd*reset_level}
 Visob     isob         0            {vdd*(1 - reset_level)}
-Vboost    boost        0            {vdd*reset_level}
+Vboost    boost        0            {vdd*boost_level}
 
 * ------------------------------------------------------------------------------
 * Integrator with its own bias, sensor capacitance and comparator input
@@ -117,7 +117,7 @@ set num_threads=1
 * results in variables.
 
 alterparam measure_gain = 0
-foreach index 1 2 3 4
+foreach index 1 2 3 4 5 6
   if $index = 1
     set case = l
     alterparam range_level = 0
@@ -134,11 +134,25 @@ foreach index 1 2 3 4
     set case = reset_l
     alterparam range_level = 0
     alterparam reset_level = 1
+    alterparam boost_level = 1
   end
   if $index = 4
     set case = reset_h
     alterparam range_level = 1
     alterparam reset_level = 1
+    alterparam boost_level = 1
+  end
+  if $index = 5
+    set case = settle_l
+    alterparam range_level = 0
+    alterparam reset_level = 1
+    alterparam boost_level = 0
+  end
+  if $index = 6
+    set case = settle_h
+    alterparam range_level = 1
+    alterparam reset_level = 1
+    alterparam boost_level = 0
   end
 
   * series voltage injection
@@ -177,7 +191,49 @@ foreach index 1 2 3 4
     echo "no unity crossing or no phase in case $case"
     set failed = 1
   end
+
+  * supply rejection at 10 MHz with the loop closed
+  if $index < 3
+    alterparam iinject = 0
+    alterparam vsupply = 1
+    reset
+    save v(ob) v(inn)
+    ac dec 10 1e6 1e8
+    let out_db = -1000
+    let inn_db = -1000
+    let out_gain = db(mag(v(ob)))
+    let inn_gain = db(mag(v(inn)))
+    meas ac out_db find out_gain at=10e6
+    meas ac inn_db find inn_gain at=10e6
+    alterparam vsupply = 0
+    if out_db > -1000 and inn_db > -1000
+      let out_rejection = -out_db
+      let inn_rejection = -inn_db
+      set psrr_out_{$case} = "$&out_rejection"
+      set psrr_inn_{$case} = "$&inn_rejection"
+    else
+      echo "no supply rejection in case $case"
+      set failed = 1
+    end
+  end
 end
+
+* ------------------------------------------------------------------------------
+* Leakage onto the summing node
+* ------------------------------------------------------------------------------
+* With no sensor current the hold path carries only what leaks off IIN and INN,
+* the clamp diode included. ngspice's gmin across every junction adds about
+* 1 pA a volt to this figure.
+
+alterparam range_level = 0
+alterparam reset_level = 0
+alterparam boost_level = 0
+alterparam isense = 0
+reset
+save i(vhold)
+op
+let leakage_pa = i(vhold)*1e12
+set leakage = "$&leakage_pa"
 
 * ------------------------------------------------------------------------------
 * Open-loop gain
@@ -194,6 +250,28 @@ if dc_gain > -1000
   set open_loop_gain = "$&dc_gain"
 else
   echo "no open-loop gain"
+  set failed = 1
+end
+
+* ------------------------------------------------------------------------------
+* Input-referred noise
+* ------------------------------------------------------------------------------
+* The white floor is the lowest density from 100 kHz to 10 MHz, above the
+* flicker corner and below the second pole. The run leaves the spectrum one
+* plot behind the integrated noise, and 1 kHz is its fortieth point.
+
+save all
+noise v(outg) Vacg dec 20 10 1e8
+setplot previous
+let density = inoise_spectrum*1e9
+let at_1khz = density[40]
+let band = density[80,120]
+let floor = vecmin(band)
+if at_1khz > 0 and floor > 0
+  set noise_1khz = "$&at_1khz"
+  set noise_white = "$&floor"
+else
+  echo "no noise density"
   set failed = 1
 end
 
@@ -221,12 +299,39 @@ if $?margin_reset_h
   echo "crossover_reset_h_hz = $crossover_reset_h"
   echo "pm_reset_h = $margin_reset_h"
 end
+if $?margin_settle_l
+  echo "crossover_settle_l_hz = $crossover_settle_l"
+  echo "pm_settle_l = $margin_settle_l"
+end
+if $?margin_settle_h
+  echo "crossover_settle_h_hz = $crossover_settle_h"
+  echo "pm_settle_h = $margin_settle_h"
+end
+if $?psrr_out_l
+  echo "psrr_out_l_db = $psrr_out_l"
+  echo "psrr_inn_l_db = $psrr_inn_l"
+  echo "psrr_out_h_db = $psrr_out_h"
+  echo "psrr_inn_h_db = $psrr_inn_h"
+end
+if $?noise_1khz
+  echo "noise_1khz_nv = $noise_1khz"
+  echo "noise_white_nv = $noise_white"
+end
+if $?leakage
+  echo "leakage_inn_pa = $leakage"
+end
 if $?failed
   quit 1
 end
 set margin_reset = $margin_reset_l
-if $margin_reset_h < $margin_reset_l
+if $margin_reset_h < $margin_reset
   set margin_reset = $margin_reset_h
+end
+if $margin_settle_l < $margin_reset
+  set margin_reset = $margin_settle_l
+end
+if $margin_settle_h < $margin_reset
+  set margin_reset = $margin_settle_h
 end
 echo "pm_reset_deg = $margin_reset"
 .endc
