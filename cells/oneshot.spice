@@ -5,96 +5,159 @@
 .subckt oneshot VDD VSS TRIG RST RSTB ISO ISOB BOOST SPIKE NB
 
 * ------------------------------------------------------------------------------
-* Set gate and latch
+* Set and clear latch
 * ------------------------------------------------------------------------------
-* trigger, gated by the hold-off timer
-XM1    standby TRIG    set     VSS  sg13_lv_nmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM2    set     armed   VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM3    standby active  VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM4    setp    TRIG    VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u       as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-XM5    setp    armed   VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u       as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-XM6    standby active  setp    VDD  sg13_lv_pmos w=0.6u  l=0.13u       as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-* latch, cleared by the pulse timer
-XM7    active  done    VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM8    active  standby VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM9    latchp  done    VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u       as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-XM10   active  standby latchp  VDD  sg13_lv_pmos w=0.6u  l=0.13u       as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
+* TRIG sets the latch only while the hold-off has ended, so a TRIG held high
+* fires again once a hold-off has passed.
+XM1    set_mid       TRIG          VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM2    fire_n        armed         set_mid       VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM3    fire_n        fire          VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM4    set_top       TRIG          VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM5    set_top       armed         VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM6    fire_n        fire          set_top       VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM7    fire          pulse_end     VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM8    fire          fire_n        VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM9    clear_top     pulse_end     VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM10   fire          fire_n        clear_top     VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* ------------------------------------------------------------------------------
+* Gap timer, ISO to RST
+* ------------------------------------------------------------------------------
+* Every timer discharges its ramp from one NB unit or a stack of them and is
+* recharged at once when its input falls.
+XM11   gap_ramp      fire          VDD           VDD  sg13_lv_pmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM12   gap_ramp      fire          gap_foot      VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM13   gap_foot      NB            VSS           VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM14   reset_on      gap_ramp      VSS           VSS  sg13_lv_nmos  w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM15   reset_on      gap_ramp      VDD           VDD  sg13_lv_pmos  w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* ------------------------------------------------------------------------------
+* Lag timer, RST to BOOST
+* ------------------------------------------------------------------------------
+XM16   lag_ramp      reset_on      VDD           VDD  sg13_lv_pmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM17   lag_ramp      reset_on      lag_foot      VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM18   lag_foot      NB            VSS           VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM19   lag_foot      NB            VSS           VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM20   boost_on      lag_ramp      VSS           VSS  sg13_lv_nmos  w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM21   boost_on      lag_ramp      VDD           VDD  sg13_lv_pmos  w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* ------------------------------------------------------------------------------
+* Boost timer
+* ------------------------------------------------------------------------------
+* The three long ramps are read by a long inverter whose inverted copy kicks
+* the ramp through 2.2 fF, so the reading passes its threshold in a fraction
+* of a nanosecond and the next gate sees a clean edge.
+XM22   boost_ramp    boost_on      VDD           VDD  sg13_lv_pmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM23   boost_ramp    boost_on      boost_foot    VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM24   boost_foot    NB            boost_stack1  VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM25   boost_stack1  NB            VSS           VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM26   boost_sense   boost_ramp    VSS           VSS  sg13_lv_nmos  w=0.15u l=1u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM27   boost_sense   boost_ramp    VDD           VDD  sg13_lv_pmos  w=0.15u l=1u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM28   boost_kick    boost_sense   VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM29   boost_kick    boost_sense   VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM30   boost_end     boost_kick    VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM31   boost_end     boost_kick    VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XC1    boost_ramp    boost_kick    cap_cmim w=1.2u l=1.2u
+XC2    boost_ramp    VSS           cap_cmim w=1.6u l=1.6u
 
 * ------------------------------------------------------------------------------
 * Pulse timer
 * ------------------------------------------------------------------------------
-* Run from the late copy, so the ramp starts with RST and a half-cleared latch
-* cannot recharge it.
-XM11   timer   late    VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM12   timer   late    pulsed  VSS  sg13_lv_nmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM13   pulsed  NB      VSS     VSS  sg13_lv_nmos w=1u    l=2u          as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-* 12.5 fF, centres the pulse in 40 to 80 ns over the corners
-XC1    timer   VSS     cap_cmim w=2.89e-6 l=2.89e-6
-* long channels limit crowbar current on the slow ramp
-XM14   done    timer   VSS     VSS  sg13_lv_nmos w=0.15u l=1u          as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u
-XM15   done    timer   VDD     VDD  sg13_lv_pmos w=0.15u l=1u          as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u
+* Started by ISO and cleared only after ISO falls, so the latch that this
+* timer clears cannot recharge it within a few gate delays.
+XM32   pulse_ramp    ISO           VDD           VDD  sg13_lv_pmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM33   pulse_ramp    ISO           pulse_foot    VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM34   pulse_foot    NB            pulse_stack1  VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM35   pulse_stack1  NB            pulse_stack2  VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM36   pulse_stack2  NB            pulse_stack3  VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM37   pulse_stack3  NB            VSS           VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM38   pulse_sense   pulse_ramp    VSS           VSS  sg13_lv_nmos  w=0.15u l=1u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM39   pulse_sense   pulse_ramp    VDD           VDD  sg13_lv_pmos  w=0.15u l=1u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM40   pulse_kick    pulse_sense   VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM41   pulse_kick    pulse_sense   VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM42   pulse_end     pulse_kick    VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM43   pulse_end     pulse_kick    VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XC3    pulse_ramp    pulse_kick    cap_cmim w=1.2u l=1.2u
+XC4    pulse_ramp    VSS           cap_cmim w=2.1u l=2.1u
+
+* ------------------------------------------------------------------------------
+* Tail timer, RST fall to ISO fall
+* ------------------------------------------------------------------------------
+XM44   tail_ramp     reset_n       VDD           VDD  sg13_lv_pmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM45   tail_ramp     reset_n       tail_foot     VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM46   tail_foot     NB            VSS           VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM47   tail_end      tail_ramp     VSS           VSS  sg13_lv_nmos  w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM48   tail_end      tail_ramp     VDD           VDD  sg13_lv_pmos  w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ------------------------------------------------------------------------------
 * Hold-off timer
 * ------------------------------------------------------------------------------
-* Charged during the pulse and released from the early copy. While TRIG stays
-* high the latch is set again once this ramp passes the inverter threshold.
-XM16   holdoff early   VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM17   holdoff early   held    VSS  sg13_lv_nmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM18   held    NB      VSS     VSS  sg13_lv_nmos w=1u    l=2u          as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-XC2    holdoff VSS     cap_cmim w=3.3e-6 l=3.3e-6
-XM19   armed   holdoff VSS     VSS  sg13_lv_nmos w=0.15u l=1u          as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u
-XM20   armed   holdoff VDD     VDD  sg13_lv_pmos w=0.15u l=1u          as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u
+* Runs from the end of RST. It is recharged only through the gap timer, so
+* its own set of the latch cannot recharge it at once.
+XM49   holdoff_ramp  reset_n       VDD           VDD  sg13_lv_pmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM50   holdoff_ramp  reset_n       holdoff_foot  VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM51   holdoff_foot  NB            holdoff_stack1 VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM52   holdoff_stack1 NB            holdoff_stack2 VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM53   holdoff_stack2 NB            holdoff_stack3 VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM54   holdoff_stack3 NB            VSS           VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM55   holdoff_sense holdoff_ramp  VSS           VSS  sg13_lv_nmos  w=0.15u l=1u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM56   holdoff_sense holdoff_ramp  VDD           VDD  sg13_lv_pmos  w=0.15u l=1u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM57   holdoff_kick  holdoff_sense VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM58   holdoff_kick  holdoff_sense VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM59   armed         holdoff_kick  VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM60   armed         holdoff_kick  VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XC5    holdoff_ramp  holdoff_kick  cap_cmim w=1.2u l=1.2u
+XC6    holdoff_ramp  VSS           cap_cmim w=1.6u l=1.6u
 
 * ------------------------------------------------------------------------------
-* Non-overlap delay
+* Output logic and drivers
 * ------------------------------------------------------------------------------
-* two starved falls, one for each edge of the late copy
-XM21   early   active  VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM22   early   active  slow1   VSS  sg13_lv_nmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM23   slow1   NB      VSS     VSS  sg13_lv_nmos w=1u    l=2u          as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-XM24   late    early   VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM25   late    early   slow2   VSS  sg13_lv_nmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM26   slow2   NB      VSS     VSS  sg13_lv_nmos w=2u    l=2u    ng=2  as=0.68p   ad=0.38p   ps=5.36u   pd=2.76u
-
-* ------------------------------------------------------------------------------
-* Isolation and reset gates
-* ------------------------------------------------------------------------------
-* isolation covers the reset pulse on both edges
-XM27   connect active  VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM28   connect late    VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM29   connectp active  VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u       as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-XM30   connect late    connectp VDD  sg13_lv_pmos w=0.6u  l=0.13u       as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-XM31   release active  series  VSS  sg13_lv_nmos w=0.6u  l=0.13u       as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-XM32   series  late    VSS     VSS  sg13_lv_nmos w=0.6u  l=0.13u       as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-XM33   release active  VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u       as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-XM34   release late    VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u       as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-
-* ------------------------------------------------------------------------------
-* Drivers
-* ------------------------------------------------------------------------------
-XM35   ISO     connect VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM36   ISO     connect VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u       as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-XM37   ISOB    ISO     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM38   ISOB    ISO     VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u       as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-XM39   RST     release VSS     VSS  sg13_lv_nmos w=0.6u  l=0.13u       as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-XM40   RST     release VDD     VDD  sg13_lv_pmos w=1.2u  l=0.13u       as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u
-XM41   RSTB    RST     VSS     VSS  sg13_lv_nmos w=0.6u  l=0.13u       as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-XM42   RSTB    RST     VDD     VDD  sg13_lv_pmos w=1.2u  l=0.13u       as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u
-XM43   BOOST   release VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM44   BOOST   release VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u       as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-XM45   SPIKE   release VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM46   SPIKE   release VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u       as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
+* BOOST covers the lag timer's end to the boost timer's end, so it never
+* switches with RST. ISO is the latch or the tail timer.
+XM61   reset_n       reset_on      VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM62   reset_n       reset_on      VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM63   RST           reset_n       VSS           VSS  sg13_lv_nmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM64   RST           reset_n       VDD           VDD  sg13_lv_pmos  w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM65   RSTB          RST           VSS           VSS  sg13_lv_nmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM66   RSTB          RST           VDD           VDD  sg13_lv_pmos  w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM67   boost_stop    boost_end     VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM68   boost_stop    boost_end     VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM69   boost_n       boost_on      boost_mid     VSS  sg13_lv_nmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM70   boost_mid     boost_stop    VSS           VSS  sg13_lv_nmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM71   boost_n       boost_on      VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM72   boost_n       boost_stop    VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM73   BOOST         boost_n       VSS           VSS  sg13_lv_nmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM74   BOOST         boost_n       VDD           VDD  sg13_lv_pmos  w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM75   tail_open     tail_end      VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM76   tail_open     tail_end      VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM77   iso_n         fire          VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM78   iso_n         tail_open     VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM79   iso_top       fire          VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM80   iso_n         tail_open     iso_top       VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM81   ISO           iso_n         VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM82   ISO           iso_n         VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM83   ISOB          ISO           VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM84   ISOB          ISO           VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM85   spike_n       fire          VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM86   spike_n       fire          VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM87   SPIKE         spike_n       VSS           VSS  sg13_lv_nmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM88   SPIKE         spike_n       VDD           VDD  sg13_lv_pmos  w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-XC3     standby VSS     cparasitic c=2f
-XC4     active  VSS     cparasitic c=2f
-XC5     timer   VSS     cparasitic c=2f
-XC6     holdoff VSS     cparasitic c=2f
-XC7     early   VSS     cparasitic c=2f
-XC8     late    VSS     cparasitic c=2f
-XC9     connect VSS     cparasitic c=2f
-XC10    release VSS     cparasitic c=2f
+XC7    fire          VSS           cparasitic c=2f
+XC8    fire_n        VSS           cparasitic c=2f
+XC9    gap_ramp      VSS           cparasitic c=2f
+XC10   lag_ramp      VSS           cparasitic c=2f
+XC11   boost_ramp    VSS           cparasitic c=2f
+XC12   pulse_ramp    VSS           cparasitic c=2f
+XC13   tail_ramp     VSS           cparasitic c=2f
+XC14   holdoff_ramp  VSS           cparasitic c=2f
+XC15   reset_on      VSS           cparasitic c=2f
+XC16   reset_n       VSS           cparasitic c=2f
+XC17   boost_on      VSS           cparasitic c=2f
+XC18   boost_n       VSS           cparasitic c=2f
+XC19   iso_n         VSS           cparasitic c=2f
+XC20   armed         VSS           cparasitic c=2f
 .ends oneshot
