@@ -156,7 +156,10 @@ while it was designed, and are not part of CI.
    and one of the 30 offset samples (at power-up) stopped, which voids those
    benches at that corner. A trtol of 0.5 or a charge tolerance of 1e-15 ran
    the failing offset case, at five to six times the time. Every stop found
-   so far falls while the one-shot's pulse timer clears its latch.
+   so far falls while the one-shot's pulse timer clears its latch. In the
+   one-shot's own bench with TRIG held high, every stop of the first timer
+   cells fell where a ramp of a few fF, or the readout output inside a kick
+   loop, crossed a switching threshold (note 4.6).
 
 4.2 Timestep too small while the one-shot fires again
    The first offset bench held the comparator input above VTH for 10 us, so
@@ -182,3 +185,27 @@ while it was designed, and are not part of CI.
    the unknown state, and Icarus takes both 0 to X and X to 1 as rising
    edges, so each spike and each frame edge was seen twice. The bridge now
    has one threshold at 0.6 V.
+
+4.6 Timestep too small at a timer's threshold (open)
+   With TRIG held high the one-shot bench stopped at ss_cold and
+   ff_cold_high, and short decks of the same bench stopped in about half of
+   the runs at maximum steps of 5, 7 and 13 ns. Each stop fell where a node
+   of a few fF was driven through a switching threshold. The tail ramp had
+   only its 2 fF wire load, and the long timers were read through a kick
+   capacitor from a 0.15/1 um inverter whose output carried about 1 fF.
+   ngspice's truncation-error check holds every charge to at least its
+   charge tolerance of 10 fC, so such a node is not seen by the step control.
+   The circuit is idle between events and the step grows to its maximum, and
+   a whole regeneration then falls inside one step. Newton fails there and
+   does not recover at any smaller step. Every timer now discharges a MIM
+   capacitor of at least 1.7 um square (about 10 to 27 fF on each ramp) from
+   parallel NB units, and the kick capacitors were removed. A long timer is
+   read by an inverter with a 2 um PMOS, whose output pulls its ramp down
+   through a 0.15/1 um NMOS. The oneshot bench then runs at tt, ss_cold,
+   ff_hot and at the ss_hot_low, ff_hot_low and ff_wcs crossings, and the
+   short decks run at maximum steps of 2, 5, 7, 10 and 13 ns at the three
+   corners. The ff_cold_high crossing still stops at 6.77 us and ss_bcs at
+   1.83 us, the latter where the hold-off ramp starts to regenerate after a
+   10 ns step. A pulse read at a 13 ns maximum step is also 4 to 6% shorter
+   than at 2 ns, so the long ramps' ends are not resolved at large steps.
+
