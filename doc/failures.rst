@@ -208,4 +208,5 @@ while it was designed, and are not part of CI.
    1.83 us, the latter where the hold-off ramp starts to regenerate after a
    10 ns step. A pulse read at a 13 ns maximum step is also 4 to 6% shorter
    than at 2 ns, so the long ramps' ends are not resolved at large steps.
+   The pixel bench at ss_cold still stops at 7.83 us, with node vref named.
 
