@@ -43,14 +43,18 @@ MATCHED = [
 ORDER = {
     "comparator": {
         "nmos": [
-            "comparator.XM5/0/2", "comparator.XM14/0/1", "comparator.XM5/1/2",
+            "comparator.XM21/0/1", "comparator.XM17/0/1", "comparator.XM19/0/1",
+            "comparator.XM5/0/2", "comparator.XM14/0/1", "comparator.XM16/0/1",
+            "comparator.XM5/1/2",
             "comparator.XM6/0/4", "comparator.XM7/0/1", "comparator.XM6/1/4",
             "comparator.XM8/0/1", "comparator.XM6/2/4", "comparator.XM9/0/1",
-            "comparator.XM6/3/4", "comparator.XM10/0/1",
+            "comparator.XM6/3/4", "comparator.XM10/0/1", "comparator.XM11/0/1",
         ],
         "pmos": [
-            "comparator.XM12/0/2", "comparator.XM13/0/2",
-            "comparator.XM13/1/2", "comparator.XM12/1/2",
+            "comparator.XM3/0/2", "comparator.XM4/0/2", "comparator.XM4/1/2",
+            "comparator.XM3/1/2", "comparator.XM22/0/1", "comparator.XM15/0/1",
+            "comparator.XM18/0/1", "comparator.XM20/0/1",
+            "comparator.XM12/0/1", "comparator.XM13/0/1",
         ],
     },
     "oneshot": {"nmos": [], "pmos": []},
@@ -206,16 +210,25 @@ def place_mos(drawing, x0, device, riser_layer):
     drawing.via(gate_x, -0.35, 1, upper)
     drawing.riser(gate_x, -0.35, gate, riser_layer)
 
-    # source and drain stripes, alternating
-    for number, (left, stripe_right, top) in enumerate(stripes):
-        center = 0.5 * (left + stripe_right)
+    # drains strapped on Metal2 over their pads, sources on Metal1 above them
+    top = max(stripe_top for _, _, stripe_top in stripes)
+    centers = [0.5 * (left + stripe_right) for left, stripe_right, _ in stripes]
+    sources, drains = centers[0::2], centers[1::2]
+    for center in drains:
         drawing.box("metal1", center - 0.155, top - 0.10, center + 0.155, top + 0.21)
-        drawing.via(center, top + 0.055, 1, upper)
-        drawing.riser(center, top + 0.055, source if number % 2 == 0 else drain, riser_layer)
+        drawing.via(center, top + 0.055, 1, 2)
+    drawing.box("metal2", drains[0] - 0.145, top - 0.09, max(drains[-1] + 0.145, drains[0] + 0.355), top + 0.20)
+    for center in sources:
+        drawing.box("metal1", center - 0.08, top - 0.10, center + 0.08, top + 0.60)
+    drawing.box("metal1", sources[0] - 0.155, top + 0.45, sources[-1] + 0.155, top + 0.76)
+
+    drawing.via(drains[0], top + 0.055, 2, upper)
+    drawing.riser(drains[0], top + 0.055, drain, riser_layer)
+    drawing.via(sources[0], top + 0.605, 1, upper)
+    drawing.riser(sources[0], top + 0.605, source, riser_layer)
 
     width = max(box.right for box in drawing.shapes_of(cell, "activ", x, 0.0)) - x
-    height = max(top for _, _, top in stripes) + 0.21
-    return x0 + GATE_COLUMN + width + SLOT_GAP, height
+    return x0 + GATE_COLUMN + width + SLOT_GAP, top + 0.76
 
 
 def contacts(drawing, x1, y1, x2, y2):
@@ -249,85 +262,109 @@ def ring(drawing, left, bottom, right, top, kind, rail):
     drawing.riser(left + 0.15, top - 0.15, rail, "metal2")
 
 
-def place_cap(drawing, x0, y0, device):
-    """A MIM unit with its top plate brought out on TopMetal1 to the right."""
+def place_cap(drawing, x0, device):
+    """A MIM unit in a slot of the NMOS tier, top plate brought out on TopMetal1."""
     top_net, bottom_net = device["nets"]
-    width = device["w"] * 1e6
-    drawing.pcell("cmim", {"w": micron(device["w"]), "l": micron(device["l"])}, x0, y0)
+    width, length = device["w"] * 1e6, device["l"] * 1e6
+    cell = drawing.pcell("cmim", {"w": micron(device["w"]), "l": micron(device["l"])},
+                         x0 + 0.60, 0.60)
+    plate = drawing.shapes_of(cell, "topmetal1", x0 + 0.60, 0.60)[0]
 
     # bottom plate
-    drawing.via(x0 - 0.30, y0 - 0.30, 4, 5)
-    drawing.riser(x0 - 0.30, y0 - 0.30, bottom_net, "metal4")
+    drawing.via(x0 + 0.30, 0.30, 2, 5)
+    drawing.riser(x0 + 0.30, 0.30, bottom_net, "metal2")
 
     # top plate through an island of Metal5
-    island = x0 + width + 1.40
-    drawing.box("topmetal1", x0 + 0.24, y0 + 0.24, island + 1.40, y0 + 0.24 + 1.64)
-    drawing.box("metal5", island, y0 - 0.60, island + 1.20, y0 + 2.20)
-    drawing.square("topvia1", island + 0.60, y0 + 1.06, 0.42)
-    drawing.via(island + 0.60, y0 - 0.30, 4, 5)
-    drawing.riser(island + 0.60, y0 - 0.30, top_net, "metal4")
-    return island + 2.80 + 1.64
+    island = x0 + width + 1.80
+    top = max(plate.top, plate.bottom + 1.64)
+    drawing.box("topmetal1", plate.left, plate.bottom, island + 1.20, top)
+    drawing.box("metal5", island, 0.0, island + 1.00, top + 0.30)
+    drawing.square("topvia1", island + 0.50, 0.5 * (plate.bottom + top), 0.42)
+    drawing.via(island + 0.50, 0.30, 2, 5)
+    drawing.riser(island + 0.50, 0.30, top_net, "metal2")
+    return island + 1.00 + SLOT_GAP, length + 1.20
 
 
 # ------------------------------------------------------------------------------
 # Channel
 # ------------------------------------------------------------------------------
 
-def assign_tracks(drawing, rails):
-    """Metal3 rows, one a net, shared where the spans keep 0.8 um apart."""
-    spans = {}
-    for x, _, net, _ in drawing.risers:
-        low, high = spans.get(net, (x, x))
-        spans[net] = (min(low, x), max(high, x))
-    ends, row = [], {}
-    for net in rails:
-        ends.append(float("inf"))
-        row[net] = len(ends) - 1
-    for net in sorted((net for net in spans if net not in rails), key=lambda net: (spans[net][0], net)):
+def pack(nets, spans, pull):
+    """Rows of nets whose spans keep 0.8 um apart, low rows for NMOS nets."""
+    ends, members = [], []
+    for net in sorted(nets, key=lambda net: (spans[net][0], net)):
         low, high = spans[net]
         free = [number for number, end in enumerate(ends) if end + 0.8 < low]
         if free:
-            row[net] = free[0]
             ends[free[0]] = high
+            members[free[0]].append(net)
         else:
             ends.append(high)
-            row[net] = len(ends) - 1
-    return spans, row, len(ends)
+            members.append([net])
+    members.sort(key=lambda row: (sum(pull[net] for net in row) / len(row), row))
+    return members
 
 
-def channel_rows(floor, count, rails):
-    centers, y = [], floor + 0.5
-    for number in range(count):
-        width = RAIL_WIDTH if number < len(rails) else 0.20
-        centers.append(y + width / 2)
+def plan_channel(risers, blocks, floor):
+    """Track heights of every net, and the top of the channel over each block.
+
+    Nets that leave their block share rows from the floor up, between VSS at
+    the bottom and VDD at the top of them. Each block then stacks its own nets
+    above, so a block with few nets keeps a low channel and short risers.
+    """
+    spans, pull = {}, {}
+    for x, _, net, layer in risers:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+        pull[net] = pull.get(net, 0) + (1 if layer == "metal4" else -1)
+
+    def block_of(net):
+        low, high = spans[net]
+        inside = [name for name, (left, right) in blocks.items() if left <= low and high <= right]
+        return inside[0] if inside and net not in ("VSS", "VDD") else None
+
+    shared = [["VSS"]] + pack([net for net in spans if block_of(net) is None
+                               and net not in ("VSS", "VDD")], spans, pull) + [["VDD"]]
+    height, y = {}, floor + 0.5
+    for row in shared:
+        width = RAIL_WIDTH if row[0] in ("VSS", "VDD") else 0.20
+        for net in row:
+            height[net] = (y + width / 2, width)
         y += width + TRACK_PITCH - 0.20
-    return centers, y + 0.5
+    ceiling = {}
+    for name in blocks:
+        local = pack([net for net in spans if block_of(net) == name], spans, pull)
+        top = y
+        for row in local:
+            for net in row:
+                height[net] = (top + 0.10, 0.20)
+            top += TRACK_PITCH
+        ceiling[name] = top + 0.5
+    return spans, height, ceiling
 
 
-def draw_channel(drawing, floor, rails, ports):
+def draw_channel(drawing, spans, height, ports):
     """Tracks between the tiers, the risers to them, and the port labels."""
-    spans, row, count = assign_tracks(drawing, rails)
-    centers, _ = channel_rows(floor, count, rails)
     left = min(low for low, _ in spans.values()) - 1.0
     right = max(high for _, high in spans.values()) + 1.0
-
     for net, (low, high) in spans.items():
-        center = centers[row[net]]
-        half = (RAIL_WIDTH if net in rails else 0.20) / 2
-        start, stop = (left, right) if net in rails else (low - 0.145, high + 0.145)
-        drawing.box("metal3", start, center - half, stop, center + half)
+        center, width = height[net]
+        start, stop = (left, right) if net in ("VSS", "VDD") else (low - 0.145, high + 0.145)
+        drawing.box("metal3", start, center - width / 2, stop, center + width / 2)
         if net in ports:
-            drawing.box("metal3_pin", start, center - half, start + 0.6, center + half)
+            drawing.box("metal3_pin", start, center - width / 2, start + 0.6, center + width / 2)
             drawing.top.shapes(drawing.index["metal3_pin"]).insert(
                 db.DText(net, db.DTrans(start + 0.3, center)))
 
+    # Landing pads on a track are no taller than the track, so two risers of
+    # one net landing side by side leave no notch in Metal3.
     for x, y0, net, layer in drawing.risers:
-        target = centers[row[net]]
+        target = height[net][0]
+        level = 3 if layer == "metal4" else 2
         drawing.box(layer, x - 0.10, y0, x + 0.10, target)
-        if layer == "metal4":
-            drawing.via(x, target, 3, 4)
-        else:
-            drawing.via(x, target, 2, 3)
+        drawing.square(layer, x, target, 0.29)
+        drawing.square(f"via{level}", x, target, 0.19)
+        drawing.box("metal3", x - 0.145, target - 0.10, x + 0.145, target + 0.10)
 
 
 # ------------------------------------------------------------------------------
@@ -351,21 +388,44 @@ def slots(by_name, order, placed):
     return result
 
 
-def rest(devices, placed, block, model):
-    """Devices of a block and polarity that the table leaves out, in netlist order."""
+def check_pieces(placed):
+    """Check that the listed pieces of each device make the whole device."""
     for name, pieces in placed.items():
         if sorted(piece for piece, _ in pieces) != list(range(pieces[0][1])):
             raise RuntimeError(f"{name}: pieces {pieces} do not make the device")
-    return [device for device in devices if device["name"] not in placed
-            and device["name"].startswith(block + ".") and device["model"] == model]
 
 
-def place_row(drawing, x, devices, riser_layer):
+def place_row(drawing, x, devices, riser_layer, anchors=None):
+    """Devices left to right. With anchors (net -> x of the NMOS tier), each
+    device moves right to the median place of the nets it shares there, so a
+    PMOS stands over its partners."""
     height = 0.0
     for device in devices:
-        x, tall = place_mos(drawing, x, device, riser_layer)
+        if anchors:
+            places = sorted(place for net in device["nets"] if net not in ("VDD", "VSS")
+                            for place in anchors.get(net, []))
+            if places:
+                x = max(x, places[len(places) // 2] - GATE_COLUMN)
+        if device["model"] == "cap_cmim":
+            x, tall = place_cap(drawing, x, device)
+        else:
+            x, tall = place_mos(drawing, x, device, riser_layer)
         height = max(height, tall)
     return x, height
+
+
+def chain(devices, first):
+    """Devices in an order that keeps those sharing nets side by side."""
+    signal = lambda device: {net for net in device["nets"] if net not in ("VDD", "VSS")}
+    order, left = [], list(devices)
+    current = next((device for device in left if first in device["nets"]), left[0]) if left else None
+    while left:
+        order.append(current)
+        left.remove(current)
+        recent = set().union(*(signal(device) for device in order[-6:]))
+        if left:
+            current = max(left, key=lambda device: len(signal(device) & recent))
+    return order
 
 
 def draw_core(root):
@@ -380,18 +440,20 @@ def draw_core(root):
         if device["nets"][3] != expected:
             raise RuntimeError(f"{device['name']}: body on {device['nets'][3]}, not {expected}")
 
+    # rows of each block, listed entries first, then the rest by connection
     placed = {}
     matched = slots(by_name, MATCHED, placed)
     template = next(device for device in matched if device)
     matched = [device or dict(template, name="dummy", nets=["VSS"] * 4) for device in matched]
-    rows = {"nmos": {}, "pmos": {}}
+    rows = {}
     for block in ("comparator", "oneshot"):
-        for kind, model in (("nmos", "sg13_lv_nmos"), ("pmos", "sg13_lv_pmos")):
-            rows[kind][block] = slots(by_name, ORDER[block][kind], placed)
-    for block in ("comparator", "oneshot"):
-        for kind, model in (("nmos", "sg13_lv_nmos"), ("pmos", "sg13_lv_pmos")):
-            rows[kind][block] += rest(devices, placed, block, model)
-    caps = [device for device in devices if device["model"] == "cap_cmim"]
+        rows[block] = {kind: slots(by_name, ORDER[block][kind], placed) for kind in ("nmos", "pmos")}
+    for block, first in (("comparator", "INP"), ("oneshot", "decision")):
+        others = chain([device for device in devices if device["name"] not in placed
+                        and device["name"].startswith(block + ".")], first)
+        rows[block]["nmos"] += [device for device in others if device["model"] != "sg13_lv_pmos"]
+        rows[block]["pmos"] += [device for device in others if device["model"] == "sg13_lv_pmos"]
+    check_pieces(placed)
 
     drawing = Drawing("core")
 
@@ -407,48 +469,48 @@ def draw_core(root):
     nmos_top = upper
 
     # NMOS tier, each block over its own substrate strip
-    starts, x = {}, right + 1.0
+    starts, ends, x = {"comparator": 0.0}, {}, right + 1.0
     for block in ("comparator", "oneshot"):
-        starts[block] = x
+        starts.setdefault(block, x)
         drawing.via(x + 0.30, -TAP_DEPTH + 0.15, 1, 2)
         drawing.riser(x + 0.30, -TAP_DEPTH + 0.15, "VSS", "metal2")
-        x, height = place_row(drawing, x + 0.80, rows["nmos"][block], "metal2")
-        tap(drawing, starts[block], -TAP_DEPTH, x, -TAP_DEPTH + 0.30, "ptap")
+        end, height = place_row(drawing, x + 0.80, rows[block]["nmos"], "metal2")
+        tap(drawing, x, -TAP_DEPTH, end, -TAP_DEPTH + 0.30, "ptap")
         nmos_top = max(nmos_top, height)
-        x += BLOCK_GAP
-    nmos_end = x
+        ends[block] = end
+        x = end + BLOCK_GAP
 
-    # channel rows, sized before the PMOS tier is drawn above them
+    # PMOS tier planned first, since its height follows each block's channel
+    anchors = {}
+    for x_riser, _, net, layer in drawing.risers:
+        anchors.setdefault(net, []).append(x_riser)
     plan = Drawing("plan")
-    pmos_x, plan_end, tallest = {}, 0.0, 0.0
+    tallest = {}
     for block in ("comparator", "oneshot"):
-        pmos_x[block] = max(starts[block] if block == "oneshot" else 0.0, plan_end)
-        plan_end, tall = place_row(plan, pmos_x[block] + 0.80, rows["pmos"][block], "metal4")
-        plan_end += BLOCK_GAP
-        tallest = max(tallest, tall)
-    cap_x = max(nmos_end, plan_end) + 1.0
-    for device in caps:
-        cap_x = place_cap(drawing, cap_x, -TAP_DEPTH - 2.0 - device["l"] * 1e6, device)
+        end, tallest[block] = place_row(plan, starts[block] + 0.80, rows[block]["pmos"], "metal4",
+                                        anchors)
+        plan.risers.append((starts[block] + 0.30, 0.0, "VDD", "metal4"))
+        ends[block] = max(ends[block], end)
+        if block == "comparator" and end + BLOCK_GAP > starts["oneshot"]:
+            raise RuntimeError("the comparator's PMOS run past the one-shot's NMOS")
     floor = nmos_top + 0.40
-    planned = [(x_riser, floor, net, layer) for x_riser, _, net, layer in plan.risers]
-    planned += [(pmos_x[block] + 0.30, floor, "VDD", "metal4") for block in pmos_x]
-    drawing.risers += planned
-    _, _, count = assign_tracks(drawing, ["VSS", "VDD"])
-    del drawing.risers[-len(planned):]
-    _, ceiling = channel_rows(floor, count, ["VSS", "VDD"])
+    blocks = {block: (starts[block] - 0.5, ends[block] + 0.5) for block in starts}
+    spans, height, ceiling = plan_channel(
+        drawing.risers + [(x_riser, floor, net, layer) for x_riser, _, net, layer in plan.risers],
+        blocks, floor)
 
-    # PMOS tier, mirrored over the channel, in one n-well under a well strip
-    drawing.flip = ceiling + 0.40 + tallest
+    # PMOS tier, mirrored over each block's channel, in an n-well of its own
     for block in ("comparator", "oneshot"):
-        start = pmos_x[block]
+        drawing.flip = ceiling[block] + 0.40 + tallest[block]
+        start = starts[block]
         drawing.via(start + 0.30, -TAP_DEPTH + 0.15, 1, 4)
         drawing.riser(start + 0.30, -TAP_DEPTH + 0.15, "VDD", "metal4")
-        end, _ = place_row(drawing, start + 0.80, rows["pmos"][block], "metal4")
+        end, _ = place_row(drawing, start + 0.80, rows[block]["pmos"], "metal4", anchors)
         tap(drawing, start, -TAP_DEPTH, end, -TAP_DEPTH + 0.30, "ntap")
-    drawing.box("nwell", -0.31, -TAP_DEPTH - 0.31, end + 0.31, tallest + 0.31)
+        drawing.box("nwell", start - 0.31, -TAP_DEPTH - 0.31, end + 0.31, tallest[block] + 0.31)
     drawing.flip = None
 
-    draw_channel(drawing, floor, ["VSS", "VDD"], ports)
+    draw_channel(drawing, spans, height, ports)
     return drawing
 
 
