@@ -3,6 +3,9 @@ comparator delay, trip point, dynamic tail current and one-shot timing of the sp
 * comparator.sp                 comparator delay, trip point and one-shot timing
 * ==============================================================================
 
+* The bias cell is named here for the core's own configuration, which lists
+* only the core.
+.include $ROOT/cells/bias.spice
 .include $ROOT/cells/core.spice
 
 .param vth=0.75

@@ -43,13 +43,23 @@ Xcore     vdd 0 inp vth spike rst rstb iso isob boost nb core
 
 .control
 set num_threads=1
-save v(out) v(vref) v(inp) v(vth) v(xcore.decision) v(half)
+save v(out) v(vref) v(inp) v(vth) v(iso) v(half)
 tran 5n 26u 0 50n
 rusage tranpoints traniter
 
+* The trip is read where the one-shot opens the isolation switch, which is
+* where the pixel ends a ramp. On this slow ramp the comparator output can
+* fire the one-shot before it reaches VDD/2.
+let ota_out = -1
+let reference = -1
+let trip_time = -1
 meas tran ota_out   avg v(out)  from=8u to=10u
 meas tran reference avg v(vref) from=8u to=10u
-meas tran trip_time when v(xcore.decision)=v(half) rise=1 td=10u
+meas tran trip_time when v(iso)=v(half) rise=1 td=10u
+if trip_time < 0
+  echo "offset: the one-shot never fired on the ramp"
+  quit 1
+end
 meas tran trip      find v(inp) at=trip_time
 meas tran threshold find v(vth) at=trip_time
 

@@ -57,14 +57,4 @@ XM18   buffer  gain    VDD     VDD  sg13_lv_pmos w=0.3u  l=0.5u        as=0.102p
 XM19   OUT     buffer  VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
 XM20   OUT     buffer  VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u       as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-XC1     out1    VSS     cparasitic c=2f
-XC2     load    VSS     cparasitic c=2f
-XC3     tail    VSS     cparasitic c=2f
-XC4     sense   VSS     cparasitic c=2f
-XC5     mirror  VSS     cparasitic c=2f
-XC6     gain    VSS     cparasitic c=2f
-XC7     buffer  VSS     cparasitic c=2f
 .ends comparator

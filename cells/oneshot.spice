@@ -143,21 +143,4 @@ XM86   spike_n       fire          VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.
 XM87   SPIKE         spike_n       VSS           VSS  sg13_lv_nmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XM88   SPIKE         spike_n       VDD           VDD  sg13_lv_pmos  w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-XC7    fire          VSS           cparasitic c=2f
-XC8    fire_n        VSS           cparasitic c=2f
-XC9    gap_ramp      VSS           cparasitic c=2f
-XC10   lag_ramp      VSS           cparasitic c=2f
-XC11   boost_ramp    VSS           cparasitic c=2f
-XC12   pulse_ramp    VSS           cparasitic c=2f
-XC13   tail_ramp     VSS           cparasitic c=2f
-XC14   holdoff_ramp  VSS           cparasitic c=2f
-XC15   reset_on      VSS           cparasitic c=2f
-XC16   reset_n       VSS           cparasitic c=2f
-XC17   boost_on      VSS           cparasitic c=2f
-XC18   boost_n       VSS           cparasitic c=2f
-XC19   iso_n         VSS           cparasitic c=2f
-XC20   armed         VSS           cparasitic c=2f
 .ends oneshot
