@@ -14,10 +14,14 @@ XM2    load    INN     tail    VSS  sg13_lv_nmos w=8u    l=2u    ng=4  as=2.12p 
 * would take the headroom of the pair and of XM15 at 1.08 V.
 XM3    out1    load    VDD     VDD  sg13_lv_pmos w=4u    l=1u    ng=4  as=1.06p   ad=0.76p   ps=8.12u   pd=5.52u
 XM4    load    load    VDD     VDD  sg13_lv_pmos w=4u    l=1u    ng=4  as=1.06p   ad=0.76p   ps=8.12u   pd=5.52u
-* Holds out1 near tail + |VTP| while INP is far below VTH, which halves the
-* swing of the decision. It carries no current when out1 equals load, so it
-* cannot move the trip point.
-XM22   load    tail    out1    VDD  sg13_lv_pmos w=0.3u  l=0.5u        as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+* XM23 follows load down by one NMOS VGS, so XM22 holds out1 near load while
+* INP is far below VTH. A clamp gated from the tail left out1 near VDD at
+* ss_cold, and the decision had to slew it all the way down. XM22 is off at
+* out1 = load, so it cannot move the trip point.
+XM22   load    clamp   out1    VDD  sg13_lv_pmos w=2u    l=0.5u  ng=2  as=0.68p   ad=0.38p   ps=5.36u   pd=2.76u
+XM23   VDD     load    clamp   VSS  sg13_lv_nmos w=0.3u  l=0.5u        as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+* follower bias, about 30 nA at ss_cold
+XM24   clamp   NB      VSS     VSS  sg13_lv_nmos w=0.3u  l=8u          as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
 * boosted tail, 24 times the offset-pair current
 XM5    tail    mirror  VSS     VSS  sg13_lv_nmos w=9.6u  l=0.5u  ng=24 as=1.944p  ad=1.824p  ps=20.12u  pd=18.72u
 

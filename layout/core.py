@@ -43,7 +43,7 @@ MATCHED = [
 ORDER = {
     "comparator": {
         "nmos": [
-            "comparator.XM21/0/1", "comparator.XM17/0/1", "comparator.XM19/0/1",
+            "comparator.XM23/0/1", "comparator.XM24/0/1", "comparator.XM21/0/1", "comparator.XM17/0/1", "comparator.XM19/0/1",
             "comparator.XM5/0/2", "comparator.XM14/0/1", "comparator.XM16/0/1",
             "comparator.XM5/1/2",
             "comparator.XM6/0/4", "comparator.XM7/0/1", "comparator.XM6/1/4",
