@@ -182,3 +182,21 @@ while it was designed, and are not part of CI.
    the unknown state, and Icarus takes both 0 to X and X to 1 as rising
    edges, so each spike and each frame edge was seen twice. The bridge now
    has one threshold at 0.6 V.
+
+5 Drawn core
+============
+
+5.1 Comparator delay on the extracted core (open)
+   On the extracted core the 10 mV step gave 22.3 ns at ss_cold, 14.3 ns at
+   tt and 10.6 ns at ff_hot, against 15 ns. The layout put 12 to 18 fF on
+   out1 and 8 to 14 fF on gain, where the schematic's estimate was 2 fF. At
+   ss_cold the clamp gated from the tail held out1 near 1.0 V, close to VDD,
+   so the decision slewed out1 down by about 0.4 V at the small current that
+   a 10 mV overdrive gives, and then slewed gain. The clamp is now gated by
+   an NMOS follower of load, which holds out1 near load, and its devices
+   stand beside the input pair. The extracted core gives 17.1 ns at
+   ss_cold, 13.1 ns at tt and 10.9 ns at ff_hot. The five crossings on the
+   schematic give 5.9 to 8.4 ns. The schematic run at ss_cold without wire
+   loads stopped with "timestep too small" at 3.67 us, while the one-shot
+   fired again, and has not been cut down yet. The remaining delay at
+   ss_cold is the slew of out1 and gain below balance.
