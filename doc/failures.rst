@@ -95,6 +95,33 @@ while it was designed, and are not part of CI.
    About 0.19% is present at every ripple phase at tt, so part of the shift
    is rectified, not coupled.
 
+2.9 Reset loop rings with the boost off (open)
+   In reset with BOOST off, the state in which RST opens, the loop bench
+   gave -2.5 degrees in range H at tt and 3.9 degrees at the ss_bcs crossing,
+   and the reset bench's summing node rang 20 to 40 mV at about 25 MHz after
+   BOOST fell, so the residues came out at 5 to 31 mV. The first-cut OTA
+   shows the same in range H at tt (-1.2 degrees), which its loop bench did
+   not check. A 16 um Cc, more output-sink units, fewer fold-boost units and
+   5 pF on the fold gate lines did not remove it.
+
+2.10 Fold sinks left in triode by NC
+   Fold sinks in strong inversion need 0.25 to 0.32 V across them, and NC
+   leaves 0.19 to 0.22 V. A local gate line for the sinks and another for
+   the fold cascodes hold the fold nodes near 0.40 V at every corner.
+
+2.11 Cascode gate carried supply ripple
+   The fold cascode gate followed 7% of VDD at 10 MHz through the feed's
+   drain junction, and both fold nodes carried it onto Cc and OUT. A 0.5 pF
+   MIM capacitor to VSS on that gate cut OUT/VDD from -19.6 to -27 dB at tt.
+   Decoupling PC to VDD did nothing, and 100 fF from the stage node to VDD
+   cut the reset phase margin to 44 degrees.
+
+2.12 Leakage onto the summing node over 10 pA at hot corners (open)
+   The loop bench reads 56 pA at ff_hot and 55 pA at ff_wcs against the
+   10 pA budget. It is neither the clamp diode nor the reset switch, and it
+   grows with the OTA's input gate area, which points at gate tunnelling in
+   the input device.
+
 3 Comparator and one-shot
 =========================
 
@@ -139,6 +166,30 @@ while it was designed, and are not part of CI.
 3.9 One-shot charge 380 fC a cycle
    The inverters that read the slow timer ramps drew crowbar current. They
    are now 0.15/1 um, which gives about 300 fC.
+
+3.10 Trip point moved with the boosted tail
+   Over 30 offset samples the comparator tripped about 10 mV early on a slow
+   ramp, and 47 mV early at the ff, 85 C, 1.08 V crossing. The second
+   stage's sink was a fixed unit current while the first stage's current
+   grows with the boost. The sink is now an eighth of the tail, with XM15 one
+   of the load's four fingers, so at balance XM15 carries the sink current
+   whatever the tail. The trip on a 10 mV/us ramp is now within 1 mV of VTH
+   at every corner and crossing.
+
+3.11 Delay of 19 to 21 ns with the trip at balance
+   With a true 10 mV overdrive, out1 sat at VDD and had to swing about
+   0.55 V to the load's level. A clamp from out1 to the load node, a 24-times
+   boost and shorter load fingers brought ss_cold to 13.5 ns.
+
+3.12 Delay of 18.3 ns at ss, 85 C and 1.08 V
+   The input pair sat in triode at balance (VDS 0.11 V against VDSAT
+   0.15 V), which left XM15 no overdrive. Wider load fingers gave 13.7 ns.
+
+3.13 Offset bench without a value
+   On the 5 mV/us ramp the one-shot fired before the comparator output
+   reached VDD/2, and RST reset the bench's integrator, so two of four
+   samples gave no trip. The bench now reads the trip where ISO rises, which
+   is where the pixel ends a ramp.
 
 4 Simulation
 ============
@@ -210,6 +261,23 @@ while it was designed, and are not part of CI.
    than at 2 ns, so the long ramps' ends are not resolved at large steps.
    The pixel bench at ss_cold still stops at 7.83 us, with node vref named.
 
+4.7 One-shot timing followed the maximum step
+   The comparator bench with a 5 ns maximum step read a 52.9 ns pulse
+   against 56.3 ns at 1 ns. It now runs at 2 ns, which matches 1 ns within
+   0.03 ns.
+
+4.8 Leakage read inflated by gmin
+   ngspice places gmin across every junction, about 1 pA a volt, so the loop
+   bench's leakage figure carries a few pA that no device draws. The bench
+   states this beside the figure.
+
+4.9 Transfer runs measured across the power-up spikes
+   With the sensor started at VREF once the bias is up, a run of twelve
+   spikes still held two spikes fired during power-up, so the last ten
+   periods spanned the wait for the sensor and range L read 9.5% of
+   linearity at tt. The first ramp after power-up can also take up to two
+   periods. Each run now lasts fourteen periods after the sensor comes on.
+
 5 Drawn core
 ============
 
@@ -227,3 +295,15 @@ while it was designed, and are not part of CI.
    loads stopped with "timestep too small" at 3.67 us, while the one-shot
    fired again, and has not been cut down yet. The remaining delay at
    ss_cold is the slew of out1 and gain below balance.
+
+5.2 Extracted delay of 44 ns from a one-row core
+   The first drawing put every device in one row, NMOS then PMOS, with all
+   nets on one channel above. The extraction put 35 to 55 fF on the
+   comparator's internal nets and the one-shot's ramps (2 fF estimated), and
+   the comparator bench on the extracted core read 44 ns of delay and a
+   225 ns pulse at tt. The script now draws NMOS under the channel and PMOS
+   mirrored over it, each block over its own channel height, straps each
+   device's drains and sources so that it sends one riser a terminal, stands
+   each PMOS over the NMOS it shares nets with, and lands tracks low or high
+   as their nets come from below or above. The comparator's nets then carry
+   8 to 18 fF and the delay at tt fell to 14.3 ns (section 5.1).
