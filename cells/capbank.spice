@@ -48,18 +48,25 @@ XC7       top          bottom   cap_cmim w=12.86u l=12.86u
 * own reset switch and dummy a unit
 XMrst1    bottom       RST      top          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMdum1    top          RSTB     top          VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XMdumb1   bottom       RSTB     bottom       VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 XMrst2    bottom       RST      top          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMdum2    top          RSTB     top          VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XMdumb2   bottom       RSTB     bottom       VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 XMrst3    bottom       RST      top          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMdum3    top          RSTB     top          VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XMdumb3   bottom       RSTB     bottom       VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 XMrst4    bottom       RST      top          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMdum4    top          RSTB     top          VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XMdumb4   bottom       RSTB     bottom       VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 XMrst5    bottom       RST      top          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMdum5    top          RSTB     top          VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XMdumb5   bottom       RSTB     bottom       VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 XMrst6    bottom       RST      top          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMdum6    top          RSTB     top          VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XMdumb6   bottom       RSTB     bottom       VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 XMrst7    bottom       RST      top          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMdum7    top          RSTB     top          VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XMdumb7   bottom       RSTB     bottom       VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 
 * top plates to the summing node
 XMtop     INN          RANGE    top          VSS   sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u

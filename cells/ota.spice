@@ -15,11 +15,12 @@ XMtail    tail         PB       VDD          VDD   sg13_lv_pmos w=12u l=2u ng=6 
 XMinp     fold_stage   INP      tail         tail  sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 XMinn     fold_mirror  INN      tail         tail  sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 
-* Fold sinks in strong inversion on their own gate line, two 1/20 um fingers
-* each, so their gm is about a third of the pair's and 40 um2 hold their share
-* of offset and noise below the pair's.
-XMsinkm   fold_mirror  sink_gate VSS         VSS   sg13_lv_nmos w=2u l=20u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
-XMsinks   fold_stage   sink_gate VSS         VSS   sg13_lv_nmos w=2u l=20u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
+* Fold sinks in strong inversion on their own gate line, nine units each, so
+* each cascode carries twice an input device's current. A sink's share of
+* the offset goes as the root of its current over its length, so 1/30 um
+* fingers keep it below that of the earlier six units on 1/20 um.
+XMsinkm   fold_mirror  sink_gate VSS         VSS   sg13_lv_nmos w=3u l=30u ng=3 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XMsinks   fold_stage   sink_gate VSS         VSS   sg13_lv_nmos w=3u l=30u ng=3 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 
 * nmos cascodes
 XMcasnm   mirror       fold_gate fold_mirror VSS   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -29,15 +30,19 @@ XMcasns   stage        fold_gate fold_stage  VSS   sg13_lv_nmos w=4u l=2u as=1.3
 XMcaspm   mirror       PC       load_mirror  VDD   sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMcasps   stage        PC       load_stage   VDD   sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* mirror loads
-XMloadm   load_mirror  mirror   VDD          VDD   sg13_lv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
-XMloads   load_stage   mirror   VDD          VDD   sg13_lv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+* Mirror loads at six units. The 40 kohm in each source halves their gm, so
+* the doubled current adds no offset or noise. The drop of 40 to 60 mV leaves
+* the loads 0.11 V at ss_cold, still four thermal voltages.
+XMloadm   load_mirror  mirror   degen_mirror VDD   sg13_lv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+XMloads   load_stage   mirror   degen_stage  VDD   sg13_lv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+XRdm      VDD          degen_mirror VSS     rppd w=0.5u l=19.2u b=3
+XRds      VDD          degen_stage  VSS     rppd w=0.5u l=19.2u b=3
 
 * ------------------------------------------------------------------------------
 * Fold sink and cascode gates
 * ------------------------------------------------------------------------------
 * One unit from PB runs through a cascode diode over a three-finger series copy
-* of the sinks, which sets the sinks at one sixth of their current. The fold
+* of the sinks, which sets the sinks at one ninth of their current. The fold
 * nodes then sit near the sinks' own gate voltage, above their saturation
 * voltage at every corner, where NC would leave them in triode.
 
@@ -46,9 +51,9 @@ XMfeed    fold_gate    PB       VDD          VDD   sg13_lv_pmos w=2u l=2u as=0.6
 * wide, so the fold nodes sit about 80 mV below the sink gate
 XMcasd    fold_gate    fold_gate sink_gate   VSS   sg13_lv_nmos w=12u l=2u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 
-XMsinkd1  sink_gate    sink_gate sink_tap1   VSS   sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsinkd2  sink_tap1    sink_gate sink_tap2   VSS   sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsinkd3  sink_tap2    sink_gate VSS         VSS   sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsinkd1  sink_gate    sink_gate sink_tap1   VSS   sg13_lv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsinkd2  sink_tap1    sink_gate sink_tap2   VSS   sg13_lv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsinkd3  sink_tap2    sink_gate VSS         VSS   sg13_lv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * The feed couples VDD into the cascode gate through its drain junction, and
 * the fold nodes follow that gate. Without the 0.5 pF it carried 7% of the
@@ -57,6 +62,8 @@ XCfg      fold_gate    VSS      cap_cmim w=18u l=18u
 
 XCwsg     sink_gate    VSS      cparasitic c=5f
 XCwfg     fold_gate    VSS      cparasitic c=5f
+XCwdm     degen_mirror VSS      cparasitic c=3f
+XCwds     degen_stage  VSS      cparasitic c=3f
 
 * ------------------------------------------------------------------------------
 * Output stage
@@ -65,13 +72,16 @@ XCwfg     fold_gate    VSS      cparasitic c=5f
 * source, short for a high second pole
 XMout     OUT          stage    VDD          VDD   sg13_lv_pmos w=6u l=1u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 
-* cascoded sink, six units
-XMcasno   OUT          NC       sink_cascode VSS   sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMsinko   sink_cascode NB       VSS          VSS   sg13_lv_nmos w=6u l=2u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+* cascoded sink, twelve units, for an output pole above the reset loop's
+XMcasno   OUT          NC       sink_cascode VSS   sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMsinko   sink_cascode NB       VSS          VSS   sg13_lv_nmos w=12u l=2u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
 
 * The capacitor returns to the cascode source, not to the gate of XMout, so the
 * gate follows VDD above the loop bandwidth and supply ripple stays off OUT.
-XCc      fold_stage   OUT      cap_cmim w=13u l=13u
+* The input current enters the same node, and the pole of Cc on the cascode's
+* 1/gm sits near the loop's crossover unless the cascode's gm is well above
+* the pair's. With equal currents the reset loop rang near 22 MHz.
+XCc      fold_stage   OUT      cap_cmim w=14u l=14u
 
 * ------------------------------------------------------------------------------
 * Reset boost
@@ -87,6 +97,12 @@ XMinvn    boostb       BOOST    VSS          VSS   sg13_lv_nmos w=0.5u l=0.13u a
 * tail boost, five units
 XMbtail   tail         PB       tail_boost   VDD   sg13_lv_pmos w=10u l=2u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
 XMswtail  tail_boost   boostb   VDD          VDD   sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* The mirror side takes the whole fold current while the pair is steered, more
+* than a degenerated load can pass, so the load resistors are shorted while
+* the boost is on.
+XMbypm    degen_mirror boostb   VDD          VDD   sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMbyps    degen_stage  boostb   VDD          VDD   sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Each fold sink gains twelve units, more than half the tail boost, so the
 * cascodes and the mirror carry more current while the boost is on.
