@@ -94,8 +94,9 @@ XMinvn    boostb       BOOST    VSS          VSS   sg13_lv_nmos w=0.5u l=0.13u a
 * Every boost switch sits at the source, so the boost devices keep their drains
 * on the amplifier and switching shares no charge with OUT or the folds.
 
-* tail boost, five units
-XMbtail   tail         PB       tail_boost   VDD   sg13_lv_pmos w=10u l=2u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
+* Tail boost, seven units. Five left OUT 120 mV above VREF when BOOST fell at
+* ff_cold_high, and eight took the boosted loop below 60 deg at ss_bcs.
+XMbtail   tail         PB       tail_boost   VDD   sg13_lv_pmos w=14u l=2u ng=7 as=3.08p ad=3.08p ps=19.8u pd=19.8u
 XMswtail  tail_boost   boostb   VDD          VDD   sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * The mirror side takes the whole fold current while the pair is steered, more
