@@ -80,6 +80,63 @@ while it was designed, and are not part of CI.
    ss_cold. A 40 ns pulse needs an input stage whose current per gm rises
    during the boost, or a longer shortest pulse.
 
+   With the reset loop mended (2.9) the reset bench, which follows the
+   one-shot's pulse lengths, leaves the summing node within 1 mV of VREF in
+   range L at every corner and crossing but ff_wcs (1.43 mV). A five-unit
+   tail boost had left OUT 120 mV above VREF when BOOST fell at
+   ff_cold_high, so the boost now has seven units. The fall of BOOST still
+   kicks OUT up by 50 to 70 mV, because the 25-unit output boost sink turns
+   off faster than the gate of XMout can follow, and the loop then settles
+   in 40 to 60 ns.
+
+2.9 Reset loop ringing with the boost off
+   In reset with BOOST low, the state in which RST opens, the loop had a pole
+   pair near 22 MHz: -2.5 deg in range H at tt, 3.9 deg at ss_bcs and
+   23.9 deg at ff_hot, and the summing node rang at about 25 MHz after
+   BOOST fell. Neither the reset switches nor the range-H plate nets caused
+   it, since an ideal short from OUT to INN left it in place. Cc returns to
+   fold_stage, where the input current also enters, and there it sees the
+   NMOS cascode's 1/gm. The pole of Cc on that 1/gm, gmc/Cc, lies at the
+   loop's crossover gm1/Cc whenever the cascode carries the input device's
+   current, as it did (3 units each, 14.7 and 14.9 uS at tt). The local loop
+   of Cc, cascode, stage and output then has a quality factor near 3, and
+   the main loop's gain at its peak is about gm1/gmc, or 0 dB, whatever Cc,
+   the load or the output current. That is why a larger Cc, more output
+   sink units and fold boost units did not remove it.
+
+   The fold sinks now carry nine units, so each cascode carries twice an
+   input device's current. The sinks' fingers grew to 1/30 um, which keeps
+   their offset share. The loads, which now carry six units, have 40 kohm
+   rppd resistors in their sources, shorted while BOOST is high, so their gm
+   and offset share stay as before. The output sink has twelve units and Cc
+   is 14 x 14 um. Returning Cc to the PMOS cascode source gave 74 to 88 deg
+   but let load_stage follow VDD, which cost 20 dB of supply rejection at
+   10 MHz, so it was not kept. In the loop bench the reset margin is now
+   68.5 deg at tt, 68.2 deg at ss_cold and 64.0 deg at ff_hot, and 60.2 to
+   72.6 deg at the five crossings. A fixed-seed mismatch run of the OTA
+   alone in reset, 30 samples at tt, gave a sigma of 1.44 mV against
+   1.54 mV before.
+
+2.10 Summing-node residue in range H (open)
+   In range H the summing node sits 2.1 to 3.5 mV below VREF where RST
+   crosses VDD/2 at tt, ss_cold, ff_hot and three crossings, 9.6 mV at
+   ff_wcs and 16.5 mV at ff_cold_high. At the corners this is charge
+   injection. Eight reset switches release their channel charge in the
+   first part of the RST edge, and the RSTB dummies take it back only once
+   RSTB passes VREF plus a threshold, after the crossing. The node is
+   settled 2 ns later. At ff_cold_high and ff_wcs, OUT has not reached VREF
+   when BOOST falls in range H, so the residue there is slewing and
+   settling as well. Bottom-plate dummies for units 1 to 7 removed a
+   further 8 mV dip at the edge, because the unit switches' bottom half of
+   the charge went uncompensated onto OUT.
+
+2.11 Leakage onto the summing node at ff_hot (open)
+   The loop bench reads 56.9 pA at ff_hot against a 10 pA budget. The input
+   device alone has 11.2 pA of gate tunnelling current at ff_hot (6.4 pA
+   from the source overlap, 2.8 pA from the drain overlap and 2.0 pA from
+   the channel), so the budget cannot be met with 8 um2 of gate on INN. The
+   remainder comes from the switches on the summing node.
+
 2.7 Swing error just over its limit (open)
    The offset bench gave a sigma of 4.03 mV over 30 samples at tt against
    4 mV. The OTA contributes 3.22 mV and the comparator 2.78 mV, each above

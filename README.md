@@ -101,7 +101,7 @@ below it, which shows the dynamic bias at work.
 | core supply with the input 100 mV below VTH (uA) | 3.42 | 1.74 | 6.05 |
 | one-shot pulse (ns) | 56.3 | 74.2 | 44.2 |
 | one-shot period with the trigger held high (ns) | 136 | 185 | 103 |
-| DC gain of the OTA (dB) | 102.5 | 103.0 | 93.9 |
+| DC gain of the OTA (dB) | 107.8 | 108.1 | 97.5 |
 | bias current, unit PMOS (nA) | 200 | 149 | 270 |
 
 ## 3 Use
