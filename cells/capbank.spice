@@ -45,7 +45,7 @@ XC5       top          bottom   cap_cmim w=12.86u l=12.86u
 XC6       top          bottom   cap_cmim w=12.86u l=12.86u
 XC7       top          bottom   cap_cmim w=12.86u l=12.86u
 
-* own reset switch and dummy a unit
+* own reset switch a unit, with a dummy on each plate
 XMrst1    bottom       RST      top          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMdum1    top          RSTB     top          VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 XMdumb1   bottom       RSTB     bottom       VSS   sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u

@@ -72,7 +72,7 @@ XCwds     degen_stage  VSS      cparasitic c=3f
 * source, short for a high second pole
 XMout     OUT          stage    VDD          VDD   sg13_lv_pmos w=6u l=1u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 
-* cascoded sink, twelve units, for an output pole above the reset loop's
+* cascoded sink, twelve units, to keep the output pole above the reset crossover
 XMcasno   OUT          NC       sink_cascode VSS   sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 XMsinko   sink_cascode NB       VSS          VSS   sg13_lv_nmos w=12u l=2u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
 
