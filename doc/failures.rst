@@ -89,7 +89,22 @@ while it was designed, and are not part of CI.
    off faster than the gate of XMout can follow, and the loop then settles
    in 40 to 60 ns.
 
-2.9 Reset loop ringing with the boost off
+2.7 Swing error just over its limit (open)
+   The offset bench gave a sigma of 4.03 mV over 30 samples at tt against
+   4 mV. The OTA contributes 3.22 mV and the comparator 2.78 mV, each above
+   the 2.2 mV planned. In the OTA the fold sinks carry twice the current of
+   an input device, so their mismatch reaches the input doubled. In the
+   comparator the 1/1.5 um PMOS load, kept small for speed at ss_cold, adds
+   about as much as the input pair.
+
+2.8 Supply ripple moves the spike period (open)
+   Under the 50 mVpp 10 MHz square wave the range-L period moved by up to
+   0.37% at tt and 0.27% at ff_hot against 0.2%, and the range-H period by
+   0.21% at ff_hot. OUT carried 9 to 10 mVpp against the 8 mVpp planned.
+   About 0.19% is present at every ripple phase at tt, so part of the shift
+   is rectified, not coupled.
+
+2.9 Reset loop rang with the boost off
    In reset with BOOST low, the state in which RST opens, the loop had a pole
    pair near 22 MHz: -2.5 deg in range H at tt, 3.9 deg at ss_bcs and
    23.9 deg at ff_hot, and the summing node rang at about 25 MHz after
@@ -117,50 +132,6 @@ while it was designed, and are not part of CI.
    alone in reset, 30 samples at tt, gave a sigma of 1.44 mV against
    1.54 mV before.
 
-2.10 Summing-node residue in range H (open)
-   In range H the summing node sits 2.1 to 3.5 mV below VREF where RST
-   crosses VDD/2 at tt, ss_cold, ff_hot and three crossings, 9.6 mV at
-   ff_wcs and 16.5 mV at ff_cold_high. At the corners this is charge
-   injection. Eight reset switches release their channel charge in the
-   first part of the RST edge, and the RSTB dummies take it back only once
-   RSTB passes VREF plus a threshold, after the crossing. The node is
-   settled 2 ns later. At ff_cold_high and ff_wcs, OUT has not reached VREF
-   when BOOST falls in range H, so the residue there is slewing and
-   settling as well. Bottom-plate dummies for units 1 to 7 removed a
-   further 8 mV dip at the edge, because the unit switches' bottom half of
-   the charge went uncompensated onto OUT.
-
-2.11 Leakage onto the summing node at ff_hot (open)
-   The loop bench reads 56.9 pA at ff_hot against a 10 pA budget. The input
-   device alone has 11.2 pA of gate tunnelling current at ff_hot (6.4 pA
-   from the source overlap, 2.8 pA from the drain overlap and 2.0 pA from
-   the channel), so the budget cannot be met with 8 um2 of gate on INN. The
-   remainder comes from the switches on the summing node.
-
-2.7 Swing error just over its limit (open)
-   The offset bench gave a sigma of 4.03 mV over 30 samples at tt against
-   4 mV. The OTA contributes 3.22 mV and the comparator 2.78 mV, each above
-   the 2.2 mV planned. In the OTA the fold sinks carry twice the current of
-   an input device, so their mismatch reaches the input doubled. In the
-   comparator the 1/1.5 um PMOS load, kept small for speed at ss_cold, adds
-   about as much as the input pair.
-
-2.8 Supply ripple moves the spike period (open)
-   Under the 50 mVpp 10 MHz square wave the range-L period moved by up to
-   0.37% at tt and 0.27% at ff_hot against 0.2%, and the range-H period by
-   0.21% at ff_hot. OUT carried 9 to 10 mVpp against the 8 mVpp planned.
-   About 0.19% is present at every ripple phase at tt, so part of the shift
-   is rectified, not coupled.
-
-2.9 Reset loop rings with the boost off (open)
-   In reset with BOOST off, the state in which RST opens, the loop bench
-   gave -2.5 degrees in range H at tt and 3.9 degrees at the ss_bcs crossing,
-   and the reset bench's summing node rang 20 to 40 mV at about 25 MHz after
-   BOOST fell, so the residues came out at 5 to 31 mV. The first-cut OTA
-   shows the same in range H at tt (-1.2 degrees), which its loop bench did
-   not check. A 16 um Cc, more output-sink units, fewer fold-boost units and
-   5 pF on the fold gate lines did not remove it.
-
 2.10 Fold sinks left in triode by NC
    Fold sinks in strong inversion need 0.25 to 0.32 V across them, and NC
    leaves 0.19 to 0.22 V. A local gate line for the sinks and another for
@@ -173,11 +144,25 @@ while it was designed, and are not part of CI.
    Decoupling PC to VDD did nothing, and 100 fF from the stage node to VDD
    cut the reset phase margin to 44 degrees.
 
-2.12 Leakage onto the summing node over 10 pA at hot corners (open)
-   The loop bench reads 56 pA at ff_hot and 55 pA at ff_wcs against the
-   10 pA budget. It is neither the clamp diode nor the reset switch, and it
-   grows with the OTA's input gate area, which points at gate tunnelling in
-   the input device.
+2.12 Leakage onto the summing node at ff_hot (open)
+   The loop bench reads 56.9 pA at ff_hot against a 10 pA budget. The input
+   device alone has 11.2 pA of gate tunnelling current at ff_hot (6.4 pA
+   from the source overlap, 2.8 pA from the drain overlap and 2.0 pA from
+   the channel), so the budget cannot be met with 8 um2 of gate on INN. The
+   remainder comes from the switches on the summing node.
+
+2.13 Summing-node residue in range H (open)
+   In range H the summing node sits 2.1 to 3.5 mV below VREF where RST
+   crosses VDD/2 at tt, ss_cold, ff_hot and three crossings, 9.6 mV at
+   ff_wcs and 16.5 mV at ff_cold_high. At the corners this is charge
+   injection. Eight reset switches release their channel charge in the
+   first part of the RST edge, and the RSTB dummies take it back only once
+   RSTB passes VREF plus a threshold, after the crossing. The node is
+   settled 2 ns later. At ff_cold_high and ff_wcs, OUT has not reached VREF
+   when BOOST falls in range H, so the residue there is slewing and
+   settling as well. Bottom-plate dummies for units 1 to 7 removed a
+   further 8 mV dip at the edge, because the unit switches' bottom half of
+   the charge went uncompensated onto OUT.
 
 3 Comparator and one-shot
 =========================
