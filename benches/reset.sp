@@ -101,6 +101,7 @@ foreach rangesel 0 1
   set points = "$&points"
 
   let half = v(vdd)[0]/2
+  let opening = 0.9*v(vdd)[0]
   let summing = v(xctia.inn) - v(vref)
   let unit0 = v(out) - v(xctia.inn)
   let units = v(xctia.xbank.bottom) - v(xctia.xbank.top)
@@ -108,7 +109,10 @@ foreach rangesel 0 1
   let open = -1
   let close = -1
   let start = -1
-  meas tran open when v(rst)=$&half fall=last
+  * The residue is read where RST starts to fall, while the reset switches
+  * still conduct, so it is the settling error alone. The switches' own
+  * charge injection goes into the packet and shows in the full-scale ratio.
+  meas tran open when v(rst)=$&opening fall=last
   meas tran close when v(iso)=$&half rise=last
   meas tran start when v(iso)=$&half fall=3
   if open < 0 or close < 0 or start < 0

@@ -18,10 +18,15 @@ XMiso     INN          ISOB     IIN          VSS   sg13_lv_nmos w=1u l=0.13u as=
 XMisod    INN          ISO      INN          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * A reversed sensor current leaves OUT at its low rail and ISO closed, so IIN
-* charges up until this p+ to n-well diode clamps it near VDD + 0.6 V. Every
-* other junction on IIN and INN is n+ in the substrate. The 12 x 12 um anode keeps
-* the forward drop near 0.69 V at 100 nA and -20 C, and its leakage in fA.
-XDclamp   IIN          VDD      dpantenna l=12u w=12u
+* charges up until this clamp holds it. Every other junction on IIN and INN
+* is n+ in the substrate. The clamp is a PMOS whose source is a small p+ to
+* n-well diode on IIN, with gate and drain on VDD. Its channel conducts
+* 100 nA 0.48 to 0.60 V above VDD over the corners, and its junction and
+* overlap put well under 1 fF between IIN and VDD. A junction diode of the
+* same drop needs about 12 x 12 um, whose 90 fF coupled 4.6 fC of each
+* supply-ripple edge into the range-L packet. The long channel keeps its
+* leakage at 8 pA at ff_hot.
+XMclamp   VDD          VDD      IIN          VDD   sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ------------------------------------------------------------------------------
 * Unit 0, always across the amplifier

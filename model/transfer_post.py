@@ -5,8 +5,8 @@
 
 The bench writes one file a run, transfer_<range>_<current in nA>.txt, holding
 SPIKE, the summing node, OUT, RST and VREF. Each rate is 1/period over the
-last ten spikes. The residues are read at the last falling edge of RST, and
-the virtual ground halfway between the last two spikes.
+last ten spikes. The residues are read where the last RST pulse starts to
+fall, and the virtual ground halfway between the last two spikes.
 """
 
 import glob
@@ -22,6 +22,11 @@ RUN_NAME = re.compile(r"transfer_([lh])_(\d+)\.txt$")
 
 COLUMNS = 5
 
+# The residues are read where RST starts to fall, while the reset switches
+# still conduct, so they are the settling error alone. The switches' own
+# charge injection goes into the packet and shows in the full-scale ratio.
+RESET_OPENING = 0.9
+
 
 def read_run(path, vdd):
     """Rate, residues and virtual ground of one run."""
@@ -29,7 +34,7 @@ def read_run(path, vdd):
     time, spike, summing, out, reset, reference = table.T
     edges = measure.rising_edges(time, spike, vdd / 2)
     period = measure.mean_period(edges, spikes=10)
-    reset_end = measure.falling_edges(time, reset, vdd / 2)
+    reset_end = measure.falling_edges(time, reset, RESET_OPENING * vdd)
     if reset_end.size == 0:
         raise measure.MeasurementError(f"{path}: RST never falls")
     end = reset_end[-1]

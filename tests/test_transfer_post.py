@@ -76,3 +76,35 @@ def test_run_without_spikes_fails(tmp_path):
         f"{t} 0 {t} 0.35 {t} 0.35 {t} 0 {t} 0.35\n" for t in (0, 1e-6, 2e-6)))
     with pytest.raises(measure.MeasurementError):
         transfer_post.figures(str(tmp_path), VDD)
+
+
+def write_reset_edges(folder, name, current, cint, step=1e-9):
+    """RST with 4 ns edges; the summing node settles from +5 to +1 mV during
+    the pulse and dips to -3 mV while RST falls through VDD/2."""
+    period = cint * 0.4 / current
+    time = np.arange(0, 12.5 * period, step)
+    phase = (time % period) / period
+    rise, fall = 0.9 * period, period
+    within = time % period
+    reset = np.clip((within - rise) / 4e-9, 0, 1) * VDD
+    reset = np.where(within > fall - 4e-9, np.clip((fall - within) / 4e-9, 0, 1) * VDD, reset)
+    reference = np.full_like(time, 0.35)
+    summing = reference.copy()
+    summing[(within > rise) & (within < rise + 0.3 * (fall - rise))] += 5e-3
+    summing[(within >= rise + 0.3 * (fall - rise)) & (reset >= 0.6 * VDD)] += 1e-3
+    summing[(within > fall - 4e-9) & (reset < 0.6 * VDD) & (reset > 0.05)] -= 3e-3
+    out = np.where(phase > 0.9, summing, summing + 0.4 * phase / 0.9)
+    spike = np.where(phase > 0.9, VDD, 0.0)
+    columns = (spike, summing, out, reset, reference)
+    path = folder / f"transfer_{name}_{round(current * 1e9)}.txt"
+    path.write_text("".join(
+        " ".join(f"{t:.12e} {column[row]:.6e}" for column in columns) + "\n"
+        for row, t in enumerate(time)))
+
+
+def test_residue_is_read_as_reset_starts_to_fall(tmp_path):
+    for fraction in (10, 30, 50, 70, 90):
+        write_reset_edges(tmp_path, "l", fraction * 1e-9, 250e-15)
+        write_spikes(tmp_path, "h", 8 * fraction * 1e-9, 2e-12, step=4e-9)
+    result = transfer_post.figures(str(tmp_path), VDD)
+    assert result["residue_summing_l_mv"] == pytest.approx(1.0, abs=0.05)
