@@ -152,17 +152,33 @@ while it was designed, and are not part of CI.
    remainder comes from the switches on the summing node.
 
 2.13 Summing-node residue in range H (open)
-   In range H the summing node sits 2.1 to 3.5 mV below VREF where RST
-   crosses VDD/2 at tt, ss_cold, ff_hot and three crossings, 9.6 mV at
-   ff_wcs and 16.5 mV at ff_cold_high. At the corners this is charge
-   injection. Eight reset switches release their channel charge in the
-   first part of the RST edge, and the RSTB dummies take it back only once
-   RSTB passes VREF plus a threshold, after the crossing. The node is
-   settled 2 ns later. At ff_cold_high and ff_wcs, OUT has not reached VREF
-   when BOOST falls in range H, so the residue there is slewing and
-   settling as well. Bottom-plate dummies for units 1 to 7 removed a
-   further 8 mV dip at the edge, because the unit switches' bottom half of
-   the charge went uncompensated onto OUT.
+   Read where RST crossed VDD/2, the range-H summing node sat 2.1 to 3.5 mV
+   below VREF at tt, ss_cold, ff_hot and three crossings, 9.6 mV at ff_wcs
+   and 16.5 mV at ff_cold_high. At the corners this was the reset switches'
+   own charge injection, which they release in the first part of the RST
+   edge and which the RSTB dummies take back once RSTB passes VREF plus a
+   threshold. The node is settled 2 ns later. The residue rows hold the
+   charge left on the summing node at the end of the pulse to 0.1 fC, a
+   line of the ratio budget apart from the 0.3 fC of injection, so the
+   transfer and reset benches now read the residue where RST starts to fall
+   (90% of VDD), while the switches still conduct. The injection goes into
+   the packet and is judged by the full-scale ratio. Read there, the reset
+   bench gives 0.21 and -0.76 mV (range L and H) at tt, -0.18 and -0.79 mV
+   at ss_cold, and 1.32 and 2.13 mV at ff_hot, where the shortest pulse
+   leaves range H unsettled. At ff_cold_high and ff_wcs OUT has not reached
+   VREF when BOOST falls in range H, so the residue there is slewing and
+   settling as well. Bottom-plate dummies for units 1 to 7 removed a further
+   8 mV dip at the edge, because the unit switches' bottom half of the
+   charge went uncompensated onto OUT.
+
+2.14 Clamp diode coupled the supply ripple into the packet
+   The first clamp on IIN was a 12 x 12 um p+ to n-well diode, sized for a
+   0.69 V drop at 100 nA and -20 C. Its 90 fF between IIN and VDD put 4.6 fC
+   of each 50 mV ripple edge into the integrator, an 18 mV step on OUT in
+   range L, which can move a ten-period mean by up to 0.9%. The clamp is
+   now a PMOS with gate and drain on VDD and its source on IIN. It holds IIN
+   0.48 to 0.60 V above VDD at 100 nA over the corners, couples well under
+   1 fF, and leaks 8 pA at ff_hot with its 8 um channel.
 
 3 Comparator and one-shot
 =========================
