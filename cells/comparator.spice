@@ -14,15 +14,17 @@ XM2    load    INN     tail    VSS  sg13_lv_nmos w=8u    l=2u    ng=4  as=2.12p 
 * would take the headroom of the pair and of XM15 at 1.08 V.
 XM3    out1    load    VDD     VDD  sg13_lv_pmos w=4u    l=1u    ng=4  as=1.06p   ad=0.76p   ps=8.12u   pd=5.52u
 XM4    load    load    VDD     VDD  sg13_lv_pmos w=4u    l=1u    ng=4  as=1.06p   ad=0.76p   ps=8.12u   pd=5.52u
-* XM23 follows load down by one NMOS VGS, so XM22 holds out1 near load while
-* INP is far below VTH. A clamp gated from the tail left out1 near VDD at
-* ss_cold, and the decision had to slew it all the way down. XM22 is off at
-* out1 = load, so it cannot move the trip point.
-XM22   load    clamp   out1    VDD  sg13_lv_pmos w=2u    l=0.5u  ng=2  as=0.68p   ad=0.38p   ps=5.36u   pd=2.76u
-XM23   VDD     load    clamp   VSS  sg13_lv_nmos w=0.3u  l=0.5u        as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+* XM23 follows load down by one NMOS VGS, so XM22 holds out1 about 80 mV
+* above load while INP is far below VTH, and the decision starts close to
+* balance. XM22 is off at out1 = load, so it cannot move the trip point. The
+* short XM23 and the wide XM22 set that margin. A smaller one lets XM22 leak
+* from load into out1 below balance, which slows the decision and moves the
+* trip point at ff_hot.
+XM22   load    clamp   out1    VDD  sg13_lv_pmos w=4u    l=0.5u  ng=4  as=1.06p   ad=0.76p   ps=8.12u   pd=5.52u
+XM23   VDD     load    clamp   VSS  sg13_lv_nmos w=0.3u  l=0.25u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
 * follower bias, about 30 nA at ss_cold
 XM24   clamp   NB      VSS     VSS  sg13_lv_nmos w=0.3u  l=8u          as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-* boosted tail, 24 times the offset-pair current
+* boosted tail, 24 times the offset pair's sense current
 XM5    tail    mirror  VSS     VSS  sg13_lv_nmos w=9.6u  l=0.5u  ng=24 as=1.944p  ad=1.824p  ps=20.12u  pd=18.72u
 
 * ------------------------------------------------------------------------------
@@ -40,10 +42,12 @@ XM11   offset  NB      VSS     VSS  sg13_lv_nmos w=1u    l=2u          as=0.34p 
 * ------------------------------------------------------------------------------
 * Boost mirror
 * ------------------------------------------------------------------------------
-* equal fingers, so the ratio holds at narrow width
+* Equal fingers, so the ratio holds at narrow width. XM13 doubles the sense
+* current into the mirror gate, which halves that gate's time constant, so
+* the boost keeps up with a full-scale ramp.
 XM12   sense   sense   VDD     VDD  sg13_lv_pmos w=0.3u  l=0.5u        as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM13   mirror  sense   VDD     VDD  sg13_lv_pmos w=0.3u  l=0.5u        as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM14   mirror  mirror  VSS     VSS  sg13_lv_nmos w=0.4u  l=0.5u        as=0.136p  ad=0.136p  ps=1.48u   pd=1.48u
+XM13   mirror  sense   VDD     VDD  sg13_lv_pmos w=0.6u  l=0.5u  ng=2  as=0.204p  ad=0.114p  ps=2.56u   pd=1.36u
+XM14   mirror  mirror  VSS     VSS  sg13_lv_nmos w=0.8u  l=0.5u  ng=2  as=0.272p  ad=0.152p  ps=2.96u   pd=1.56u
 
 * ------------------------------------------------------------------------------
 * Output stages
@@ -55,9 +59,10 @@ XM15   gain    out1    VDD     VDD  sg13_lv_pmos w=1u    l=1u          as=0.34p 
 XM16   gain    mirror  VSS     VSS  sg13_lv_nmos w=1.2u  l=0.5u  ng=3  as=0.288p  ad=0.288p  ps=3.04u   pd=3.04u
 * keeps gain low while the tail is off, about 4% of the sink at balance
 XM21   gain    NB      VSS     VSS  sg13_lv_nmos w=0.3u  l=8u          as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-* long first inverter against crowbar on the slow fall
-XM17   buffer  gain    VSS     VSS  sg13_lv_nmos w=0.3u  l=0.5u        as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM18   buffer  gain    VDD     VDD  sg13_lv_pmos w=0.3u  l=0.5u        as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+* Long first inverter against crowbar on the slow fall. Its strong NMOS and
+* weak PMOS put the threshold low, so gain trips it early in its rise.
+XM17   buffer  gain    VSS     VSS  sg13_lv_nmos w=0.6u  l=0.5u  ng=2  as=0.204p  ad=0.114p  ps=2.56u   pd=1.36u
+XM18   buffer  gain    VDD     VDD  sg13_lv_pmos w=0.15u l=0.5u        as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u
 XM19   OUT     buffer  VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
 XM20   OUT     buffer  VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u       as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
 

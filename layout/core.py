@@ -32,29 +32,41 @@ BLOCK_GAP   = 2.00      # between the comparator and the one-shot
 # ------------------------------------------------------------------------------
 # NMOS sit under the routing channel and PMOS, mirrored, over it, each block
 # over its own span. Each entry is DEVICE/PIECE/PIECES, one slot of a device
-# split into equal parallel pieces, or "dummy". Devices not named here follow
-# their block's entries in netlist order.
+# split into equal parallel pieces, or "dummy". The entry "pair" marks where
+# the matched input pair stands in its rings, and in the PMOS row where its
+# loads stand over it. Devices not named here follow their block's entries in
+# netlist order.
 
+# The output branch of the pair takes the inner slots, so out1 stays short.
 MATCHED = [
-    "dummy", "comparator.XM1/0/2", "comparator.XM2/0/2",
-    "comparator.XM2/1/2", "comparator.XM1/1/2", "dummy",
+    "dummy", "comparator.XM2/0/2", "comparator.XM1/0/2",
+    "comparator.XM1/1/2", "comparator.XM2/1/2", "dummy",
 ]
 
+# PMOS loads of the pair, centred over it in the same order
+LOADS = [
+    "comparator.XM4/0/2", "comparator.XM3/0/2", "comparator.XM3/1/2", "comparator.XM4/1/2",
+]
+
+# The comparator runs from its offset pair and tail to the input pair, then
+# the output stage, whose last inverter drives the decision net into the
+# one-shot's first devices.
 ORDER = {
     "comparator": {
         "nmos": [
-            "comparator.XM23/0/1", "comparator.XM24/0/1", "comparator.XM21/0/1", "comparator.XM17/0/1", "comparator.XM19/0/1",
-            "comparator.XM5/0/2", "comparator.XM14/0/1", "comparator.XM16/0/1",
-            "comparator.XM5/1/2",
-            "comparator.XM6/0/4", "comparator.XM7/0/1", "comparator.XM6/1/4",
-            "comparator.XM8/0/1", "comparator.XM6/2/4", "comparator.XM9/0/1",
-            "comparator.XM6/3/4", "comparator.XM10/0/1", "comparator.XM11/0/1",
+            "comparator.XM11/0/1", "comparator.XM10/0/1", "comparator.XM6/3/4",
+            "comparator.XM9/0/1", "comparator.XM6/2/4", "comparator.XM8/0/1",
+            "comparator.XM6/1/4", "comparator.XM7/0/1", "comparator.XM6/0/4",
+            "comparator.XM14/0/1", "comparator.XM5/0/2", "comparator.XM5/1/2",
+            "comparator.XM24/0/1", "comparator.XM23/0/1",
+            "pair",
+            "comparator.XM16/0/1", "comparator.XM21/0/1", "comparator.XM17/0/1",
+            "comparator.XM19/0/1",
         ],
         "pmos": [
-            "comparator.XM3/0/2", "comparator.XM4/0/2", "comparator.XM4/1/2",
-            "comparator.XM3/1/2", "comparator.XM22/0/1", "comparator.XM15/0/1",
-            "comparator.XM18/0/1", "comparator.XM20/0/1",
             "comparator.XM12/0/1", "comparator.XM13/0/1",
+            "pair",
+            "comparator.XM22/0/1", "comparator.XM15/0/1", "comparator.XM18/0/1", "comparator.XM20/0/1",
         ],
     },
     "oneshot": {"nmos": [], "pmos": []},
@@ -375,8 +387,8 @@ def slots(by_name, order, placed):
     """Slots of the placement table, each device split into equal pieces."""
     result = []
     for entry in order:
-        if entry == "dummy":
-            result.append(None)
+        if entry in ("dummy", "pair"):
+            result.append(None if entry == "dummy" else entry)
             continue
         name, piece, pieces = entry.rsplit("/", 2)
         device, pieces = by_name[name], int(pieces)
@@ -414,6 +426,45 @@ def place_row(drawing, x, devices, riser_layer, anchors=None):
     return x, height
 
 
+def place_strip(drawing, x0, devices):
+    """NMOS devices over a substrate tap strip fed from VSS. Returns the
+    strip's end and the row's height."""
+    drawing.via(x0 + 0.30, -TAP_DEPTH + 0.15, 1, 2)
+    drawing.riser(x0 + 0.30, -TAP_DEPTH + 0.15, "VSS", "metal2")
+    end, height = place_row(drawing, x0 + 0.80, devices, "metal2")
+    tap(drawing, x0, -TAP_DEPTH, end, -TAP_DEPTH + 0.30, "ptap")
+    return end, height
+
+
+def place_pair(drawing, x0, matched):
+    """The matched input pair inside a substrate ring and an n-well guard
+    ring. Returns the guard's right edge and top."""
+    x, height = place_row(drawing, x0 + 2.0, matched, "metal2")
+    ring(drawing, x0 + 1.2, -1.40, x + 0.30, height + 0.90, "ptap", "VSS")
+    left, bottom, right, upper = x0, -2.60, x + 1.50, height + 2.10
+    ring(drawing, left + 0.24, bottom + 0.24, right - 0.24, upper - 0.24, "ntap", "VDD")
+    for box in ((left, bottom, right, bottom + 0.78), (left, upper - 0.78, right, upper),
+                (left, bottom, left + 0.78, upper), (right - 0.78, bottom, right, upper)):
+        drawing.box("nwell", *box)
+    return right, upper
+
+
+def place_upper(drawing, x, row, anchors, loads, center):
+    """PMOS left to right, each over its partners, with the matched loads
+    centred on CENTER where the row names "pair". Returns the row's end and
+    height."""
+    height = 0.0
+    if "pair" in row:
+        cut = row.index("pair")
+        x, height = place_row(drawing, x, row[:cut], "metal4", anchors)
+        width = place_row(Drawing("measure"), 0.0, loads, "metal4")[0]
+        x, tall = place_row(drawing, max(x, center - width / 2), loads, "metal4")
+        height = max(height, tall)
+        row = row[cut + 1:]
+    x, tall = place_row(drawing, x, row, "metal4", anchors)
+    return x, max(height, tall)
+
+
 def chain(devices, first):
     """Devices in an order that keeps those sharing nets side by side."""
     signal = lambda device: {net for net in device["nets"] if net not in ("VDD", "VSS")}
@@ -444,7 +495,10 @@ def draw_core(root):
     placed = {}
     matched = slots(by_name, MATCHED, placed)
     template = next(device for device in matched if device)
-    matched = [device or dict(template, name="dummy", nets=["VSS"] * 4) for device in matched]
+    dummy = dict(template, name="dummy", nets=["VSS"] * 4, ng=1,
+                 w=template["w"] / int(template.get("ng", 1)))
+    matched = [device or dummy for device in matched]
+    loads = slots(by_name, LOADS, placed)
     rows = {}
     for block in ("comparator", "oneshot"):
         rows[block] = {kind: slots(by_name, ORDER[block][kind], placed) for kind in ("nmos", "pmos")}
@@ -457,28 +511,29 @@ def draw_core(root):
 
     drawing = Drawing("core")
 
-    # input pair inside a substrate ring and an n-well guard ring
-    x, height = place_row(drawing, 2.0, matched, "metal2")
-    ring(drawing, 1.2, -1.40, x + 0.30, height + 0.90, "ptap", "VSS")
-    guard = (0.0, -2.60, x + 1.50, height + 2.10)
-    left, bottom, right, upper = guard
-    ring(drawing, left + 0.24, bottom + 0.24, right - 0.24, upper - 0.24, "ntap", "VDD")
-    for box in ((left, bottom, right, bottom + 0.78), (left, upper - 0.78, right, upper),
-                (left, bottom, left + 0.78, upper), (right - 0.78, bottom, right, upper)):
-        drawing.box("nwell", *box)
-    nmos_top = upper
-
-    # NMOS tier, each block over its own substrate strip
-    starts, ends, x = {"comparator": 0.0}, {}, right + 1.0
+    # NMOS tier, each block over its own substrate strips, the input pair in its rings
+    starts, ends, centers, nmos_top, x = {}, {}, {}, 0.0, 0.0
     for block in ("comparator", "oneshot"):
-        starts.setdefault(block, x)
-        drawing.via(x + 0.30, -TAP_DEPTH + 0.15, 1, 2)
-        drawing.riser(x + 0.30, -TAP_DEPTH + 0.15, "VSS", "metal2")
-        end, height = place_row(drawing, x + 0.80, rows[block]["nmos"], "metal2")
-        tap(drawing, x, -TAP_DEPTH, end, -TAP_DEPTH + 0.30, "ptap")
-        nmos_top = max(nmos_top, height)
-        ends[block] = end
-        x = end + BLOCK_GAP
+        starts[block] = x
+        row = rows[block]["nmos"]
+        cut = row.index("pair") if "pair" in row else len(row)
+        if row[:cut]:
+            x, height = place_strip(drawing, x, row[:cut])
+            nmos_top = max(nmos_top, height)
+            x += 1.0
+        if cut < len(row):
+            left = x
+            x, height = place_pair(drawing, x, matched)
+            centers[block] = 0.5 * (left + x)
+            nmos_top = max(nmos_top, height)
+            x += 1.0
+        if row[cut + 1:]:
+            x, height = place_strip(drawing, x, row[cut + 1:])
+            nmos_top = max(nmos_top, height)
+        ends[block] = x
+        # A PMOS may stand up to a gate column right of its NMOS partner, so
+        # the next block starts 1 um later.
+        x += BLOCK_GAP + 1.0
 
     # PMOS tier planned first, since its height follows each block's channel
     anchors = {}
@@ -487,8 +542,8 @@ def draw_core(root):
     plan = Drawing("plan")
     tallest = {}
     for block in ("comparator", "oneshot"):
-        end, tallest[block] = place_row(plan, starts[block] + 0.80, rows[block]["pmos"], "metal4",
-                                        anchors)
+        end, tallest[block] = place_upper(plan, starts[block] + 0.80, rows[block]["pmos"], anchors,
+                                          loads, centers.get(block))
         plan.risers.append((starts[block] + 0.30, 0.0, "VDD", "metal4"))
         ends[block] = max(ends[block], end)
         if block == "comparator" and end + BLOCK_GAP > starts["oneshot"]:
@@ -505,7 +560,8 @@ def draw_core(root):
         start = starts[block]
         drawing.via(start + 0.30, -TAP_DEPTH + 0.15, 1, 4)
         drawing.riser(start + 0.30, -TAP_DEPTH + 0.15, "VDD", "metal4")
-        end, _ = place_row(drawing, start + 0.80, rows[block]["pmos"], "metal4", anchors)
+        end, _ = place_upper(drawing, start + 0.80, rows[block]["pmos"], anchors, loads,
+                             centers.get(block))
         tap(drawing, start, -TAP_DEPTH, end, -TAP_DEPTH + 0.30, "ntap")
         drawing.box("nwell", start - 0.31, -TAP_DEPTH - 0.31, end + 0.31, tallest[block] + 0.31)
     drawing.flip = None
