@@ -7,21 +7,22 @@
 * ------------------------------------------------------------------------------
 * Input pair and mirror load
 * ------------------------------------------------------------------------------
-* 16 um2 a side, two fingers in each half of the common-centroid quad
-XM1    out1    INP     tail    VSS  sg13_lv_nmos w=8u    l=2u    ng=4  as=2.12p   ad=1.52p   ps=14.12u  pd=9.52u
-XM2    load    INN     tail    VSS  sg13_lv_nmos w=8u    l=2u    ng=4  as=2.12p   ad=1.52p   ps=14.12u  pd=9.52u
+* 16 um2 a side, four fingers in each half of the common-centroid quad. The
+* wide short pair runs in weak inversion, which gives the most gm, and so the
+* most current into out1, for a 10 mV step at the small boosted tail.
+XM1    out1    INP     tail    VSS  sg13_lv_nmos w=16u   l=1u    ng=8  as=3.64p   ad=3.04p   ps=23.64u  pd=19.04u
+XM2    load    INN     tail    VSS  sg13_lv_nmos w=16u   l=1u    ng=8  as=3.64p   ad=3.04p   ps=23.64u  pd=19.04u
 * 4 um2 a side keeps the load's offset share below the pair's. A longer load
 * would take the headroom of the pair and of XM15 at 1.08 V.
 XM3    out1    load    VDD     VDD  sg13_lv_pmos w=4u    l=1u    ng=4  as=1.06p   ad=0.76p   ps=8.12u   pd=5.52u
 XM4    load    load    VDD     VDD  sg13_lv_pmos w=4u    l=1u    ng=4  as=1.06p   ad=0.76p   ps=8.12u   pd=5.52u
-* XM23 follows load down by one NMOS VGS, so XM22 holds out1 about 80 mV
-* above load while INP is far below VTH, and the decision starts close to
-* balance. XM22 is off at out1 = load, so it cannot move the trip point. The
-* short XM23 and the wide XM22 set that margin. A smaller one lets XM22 leak
-* from load into out1 below balance, which slows the decision and moves the
-* trip point at ff_hot.
+* XM23 follows load down by one NMOS VGS, so XM22 holds out1 about 120 mV
+* above load at ss_cold while INP is far below VTH, and the decision starts
+* close to balance. XM22 is off at out1 = load, so it cannot move the trip
+* point. The short XM23 and the wide XM22 set that margin. Below about 90 mV
+* XM22 leaks from load into out1 after balance, which slows the decision.
 XM22   load    clamp   out1    VDD  sg13_lv_pmos w=4u    l=0.5u  ng=4  as=1.06p   ad=0.76p   ps=8.12u   pd=5.52u
-XM23   VDD     load    clamp   VSS  sg13_lv_nmos w=0.3u  l=0.25u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XM23   VDD     load    clamp   VSS  sg13_lv_nmos w=0.3u  l=0.2u        as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
 * follower bias, about 30 nA at ss_cold
 XM24   clamp   NB      VSS     VSS  sg13_lv_nmos w=0.3u  l=8u          as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
 * boosted tail, 24 times the offset pair's sense current
@@ -52,17 +53,18 @@ XM14   mirror  mirror  VSS     VSS  sg13_lv_nmos w=0.8u  l=0.5u  ng=2  as=0.272p
 * ------------------------------------------------------------------------------
 * Output stages
 * ------------------------------------------------------------------------------
-* The sink is an eighth of the tail and XM15 is one of the load's four
+* The sink is a quarter of the tail and XM15 is two of the load's four
 * fingers, so at balance XM15 carries exactly the sink current whatever the
-* tail current is, and the trip point stays at out1 = load.
-XM15   gain    out1    VDD     VDD  sg13_lv_pmos w=1u    l=1u          as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-XM16   gain    mirror  VSS     VSS  sg13_lv_nmos w=1.2u  l=0.5u  ng=3  as=0.288p  ad=0.288p  ps=3.04u   pd=3.04u
-* keeps gain low while the tail is off, about 4% of the sink at balance
-XM21   gain    NB      VSS     VSS  sg13_lv_nmos w=0.3u  l=8u          as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-* Long first inverter against crowbar on the slow fall. Its strong NMOS and
-* weak PMOS put the threshold low, so gain trips it early in its rise.
-XM17   buffer  gain    VSS     VSS  sg13_lv_nmos w=0.6u  l=0.5u  ng=2  as=0.204p  ad=0.114p  ps=2.56u   pd=1.36u
-XM18   buffer  gain    VDD     VDD  sg13_lv_pmos w=0.15u l=0.5u        as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u
+* tail current is, and the trip point stays at out1 = load. The stage draws
+* that current only once gain has risen, so its size costs little charge.
+XM15   gain    out1    VDD     VDD  sg13_lv_pmos w=2u    l=1u    ng=2  as=0.68p   ad=0.38p   ps=5.36u   pd=2.76u
+XM16   gain    mirror  VSS     VSS  sg13_lv_nmos w=2.4u  l=0.5u  ng=6  as=0.576p  ad=0.456p  ps=6.08u   pd=4.68u
+* keeps gain low while the tail is off, about 3% of the sink at balance
+XM21   gain    NB      VSS     VSS  sg13_lv_nmos w=0.15u l=4u          as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u
+* Long first inverter against crowbar on the slow fall. A lower threshold
+* would trip earlier but moves the trip point by up to 1 mV at ff_hot.
+XM17   buffer  gain    VSS     VSS  sg13_lv_nmos w=0.3u  l=0.5u        as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XM18   buffer  gain    VDD     VDD  sg13_lv_pmos w=0.3u  l=0.5u        as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
 XM19   OUT     buffer  VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u       as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
 XM20   OUT     buffer  VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u       as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
 

@@ -60,7 +60,7 @@ ORDER = {
             "comparator.XM14/0/1", "comparator.XM5/0/2", "comparator.XM5/1/2",
             "comparator.XM24/0/1", "comparator.XM23/0/1",
             "pair",
-            "comparator.XM16/0/1", "comparator.XM21/0/1", "comparator.XM17/0/1",
+            "comparator.XM21/0/1", "comparator.XM16/0/1", "comparator.XM17/0/1",
             "comparator.XM19/0/1",
         ],
         "pmos": [
