@@ -25,30 +25,32 @@ XM22   load    clamp   out1    VDD  sg13_lv_pmos w=4u    l=0.5u  ng=4  as=1.06p 
 XM23   VDD     load    clamp   VSS  sg13_lv_nmos w=0.3u  l=0.2u        as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
 * follower bias, about 30 nA at ss_cold
 XM24   clamp   NB      VSS     VSS  sg13_lv_nmos w=0.3u  l=8u          as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-* boosted tail, 24 times the offset pair's sense current
-XM5    tail    mirror  VSS     VSS  sg13_lv_nmos w=9.6u  l=0.5u  ng=24 as=1.944p  ad=1.824p  ps=20.12u  pd=18.72u
+* boosted tail, 20 times the offset pair's sense current
+XM5    tail    mirror  VSS     VSS  sg13_lv_nmos w=8u    l=0.5u  ng=20 as=1.64p   ad=1.52p   ps=17.0u   pd=15.6u
 
 * ------------------------------------------------------------------------------
 * Offset pair
 * ------------------------------------------------------------------------------
 * The pair is built 32:1 (eight fingers against four units in series), so its
-* INP side takes half the tail about 155 mV below INN at 27 C (125 mV at -20 C).
+* INP side takes half the tail about 135 mV below INN at 27 C (115 mV at
+* -20 C, 165 mV at 85 C).
 XM6    sense   INP     offset  VSS  sg13_lv_nmos w=8u    l=2u    ng=8  as=1.82p   ad=1.52p   ps=13.64u  pd=11.04u
 XM7    VDD     INN     stack1  VSS  sg13_lv_nmos w=1u    l=2u          as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
 XM8    stack1  INN     stack2  VSS  sg13_lv_nmos w=1u    l=2u          as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
 XM9    stack2  INN     stack3  VSS  sg13_lv_nmos w=1u    l=2u          as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
 XM10   stack3  INN     offset  VSS  sg13_lv_nmos w=1u    l=2u          as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-XM11   offset  NB      VSS     VSS  sg13_lv_nmos w=1u    l=2u          as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
+* The long tail device carries about 0.22 uA at every corner, where a unit
+* copy of NB falls to 0.15 uA at ss_cold and rises to 0.3 uA at ff_hot. The
+* boost, sized at ss_cold, then costs no more at tt and ff_hot.
+XM11   offset  NB      VSS     VSS  sg13_lv_nmos w=2u    l=8u          as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
 
 * ------------------------------------------------------------------------------
 * Boost mirror
 * ------------------------------------------------------------------------------
-* Equal fingers, so the ratio holds at narrow width. XM13 doubles the sense
-* current into the mirror gate, which halves that gate's time constant, so
-* the boost keeps up with a full-scale ramp.
+* equal fingers, so the ratio holds at narrow width
 XM12   sense   sense   VDD     VDD  sg13_lv_pmos w=0.3u  l=0.5u        as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-XM13   mirror  sense   VDD     VDD  sg13_lv_pmos w=0.6u  l=0.5u  ng=2  as=0.204p  ad=0.114p  ps=2.56u   pd=1.36u
-XM14   mirror  mirror  VSS     VSS  sg13_lv_nmos w=0.8u  l=0.5u  ng=2  as=0.272p  ad=0.152p  ps=2.96u   pd=1.56u
+XM13   mirror  sense   VDD     VDD  sg13_lv_pmos w=0.3u  l=0.5u        as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XM14   mirror  mirror  VSS     VSS  sg13_lv_nmos w=0.4u  l=0.5u        as=0.136p  ad=0.136p  ps=1.48u   pd=1.48u
 
 * ------------------------------------------------------------------------------
 * Output stages
@@ -58,7 +60,7 @@ XM14   mirror  mirror  VSS     VSS  sg13_lv_nmos w=0.8u  l=0.5u  ng=2  as=0.272p
 * tail current is, and the trip point stays at out1 = load. The stage draws
 * that current only once gain has risen, so its size costs little charge.
 XM15   gain    out1    VDD     VDD  sg13_lv_pmos w=2u    l=1u    ng=2  as=0.68p   ad=0.38p   ps=5.36u   pd=2.76u
-XM16   gain    mirror  VSS     VSS  sg13_lv_nmos w=2.4u  l=0.5u  ng=6  as=0.576p  ad=0.456p  ps=6.08u   pd=4.68u
+XM16   gain    mirror  VSS     VSS  sg13_lv_nmos w=2u    l=0.5u  ng=5  as=0.44p   ad=0.44p   ps=4.6u    pd=4.6u
 * keeps gain low while the tail is off, about 3% of the sink at balance
 XM21   gain    NB      VSS     VSS  sg13_lv_nmos w=0.15u l=4u          as=0.051p  ad=0.051p  ps=0.98u   pd=0.98u
 * Long first inverter against crowbar on the slow fall. A lower threshold
