@@ -66,7 +66,8 @@ ORDER = {
         "pmos": [
             "comparator.XM12/0/1", "comparator.XM13/0/1",
             "pair",
-            "comparator.XM22/0/1", "comparator.XM15/0/1", "comparator.XM18/0/1", "comparator.XM20/0/1",
+            "comparator.XM22/0/1", "comparator.XM15/0/1", "comparator.XM18/0/1",
+            "comparator.XM20/0/1",
         ],
     },
     "oneshot": {"nmos": [], "pmos": []},
@@ -495,6 +496,7 @@ def draw_core(root):
     placed = {}
     matched = slots(by_name, MATCHED, placed)
     template = next(device for device in matched if device)
+    # one-finger dummies at the pair's finger width and length
     dummy = dict(template, name="dummy", nets=["VSS"] * 4, ng=1,
                  w=template["w"] / int(template.get("ng", 1)))
     matched = [device or dummy for device in matched]
