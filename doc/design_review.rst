@@ -202,7 +202,12 @@ table are from that run, on the schematic.
        range L, about 2 fC a packet against the 0.1 fC of the ratio budget,
        because the pulse (44 to 74 ns) ended while the OTA still slewed.
      - serious
-     - @RV3_FIX@
+     - The reset sequence was rebuilt. ISO opens, RST closes, BOOST rises a few
+       ns later and falls 60 to 150 ns before RST opens, and ISO closes
+       last. RST lasts about 140 to 270 ns over the corners. The reset loop
+       with the boost off rang at 22 MHz, which was mended at the OTA's fold
+       cascodes (Design Failure Notes 2.9). The residues are read as RST
+       starts to fall (Design Failure Notes 2.13).
      - ``reset_residue_l``, ``reset_residue_h`` and ``fs_ratio`` at every
        corner
    * - RV-4
@@ -215,7 +220,10 @@ table are from that run, on the schematic.
      - The swing error's sigma was 5.3 mV over 29 samples against 4 mV, with
        the OTA at 3.9 mV and the comparator at 2.7 mV.
      - serious
-     - @RV5_FIX@
+     - The OTA pair is 8/1 um in two fingers, its fold sinks run in strong
+       inversion on a gate line of their own, and its loads are degenerated.
+       The comparator pair is 16 um2 a side with a 4/1 um load. A 30-sample
+       run of the OTA alone in reset gave 1.44 mV.
      - ``swing_error`` over 30 fixed-seed samples, with each block's share
        printed by the offset bench
    * - RV-6
@@ -245,7 +253,11 @@ table are from that run, on the schematic.
        3 mV below VTH at tt to 47 mV below at ff, 85 C and 1.08 V, which
        moved the packet by up to 12% over temperature.
      - serious
-     - @RV9_FIX@
+     - The second stage's sink is an eighth of the boosted tail, and its
+       PMOS is one of the load's four fingers, so the stages balance at
+       out1 equal to the load node at any tail current. The trip on a slow
+       ramp is within 1 mV of VTH at every corner and crossing on the
+       schematic.
      - ``trip_fast_mv`` and ``trip_slow_mv`` at every corner and crossing
 
 4 Review of the revised plan
@@ -276,15 +288,21 @@ recorded figures and the cells, without simulation.
      - The swing-error sizing left out the fold sinks, whose gm is about
        twice the input pair's, so the OTA alone came to about 4.2 mV.
      - serious
-     - @RV11_FIX@
+     - Each device pair is referred to the input by its gm ratio. The fold
+       sinks are 1/30 um fingers near 0.3 V of overdrive (gm/I about 7 per
+       volt), and the comparator pair has 16 um2 a side.
      - ``swing_error``, and the noise densities printed by the loop bench
    * - RV-12
      - A reversed sensor current had no clamp. IIN rose past VDD + 0.6 V
        across thin oxide, because every junction on IIN and INN is n+ in the
        substrate.
      - serious
-     - @RV12_FIX@
-     - @RV12_COVER@
+     - A PMOS clamp with gate and drain on VDD and its source, a small p+ to
+       n-well junction, on IIN. It holds IIN 0.48 to 0.60 V above VDD at
+       100 nA and couples under 1 fF of supply ripple, where a junction
+       diode of the same drop coupled 90 fF (Design Failure Notes 2.14).
+     - ``reverse_clamp`` and ``reverse_recovery`` (own rows, reverse bench),
+       and the model's recovery prediction (not built yet)
    * - RV-13
      - The supply ripple's edges cost about 280 timepoints a microsecond, and
        a sensor started after the bias still charged 5 pF from 0 V.
