@@ -3,6 +3,9 @@ reset sequence, re-fire and supply charge of the one-shot
 * oneshot.sp                       reset sequence and re-fire of the one-shot
 * ==============================================================================
 
+* The core is drawn, so this block bench names the one-shot's schematic itself.
+.include $ROOT/cells/oneshot.spice
+
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
