@@ -183,7 +183,12 @@ table are from that run, on the schematic.
        the end of a reset pulse, so linearity, the full-scale ratio and both
        supply rows had no value there.
      - serious
-     - @RV1_FIX@
+     - Open. The options that hid it are gone, and the stops were cut down to
+       decks of seconds: each falls where a node of a few fF inside the
+       one-shot jumps within one step, which ngspice's charge tolerance of
+       10 fC does not see. The one-shot's timers now run on MIM capacitors
+       and the end of RST no longer carries the boost, but the pixel still
+       stops in most transfer runs (Design Failure Notes 4.1 and 4.6).
      - every bench completing at every corner without a truncation-error
        option
    * - RV-2
@@ -196,7 +201,8 @@ table are from that run, on the schematic.
        is up, the maximum step follows the spike period, and every bench
        prints its transient timepoints.
      - the ``timepoints`` figure of each bench, and the elapsed minutes that
-       ``.ci/run`` prints
+       ``.ci/run`` prints (still three to six times over, Design Failure
+       Notes 4.10)
    * - RV-3
      - The summing node ended the reset pulse 16 to 20 mV above VREF in
        range L, about 2 fC a packet against the 0.1 fC of the ratio budget,
@@ -214,7 +220,10 @@ table are from that run, on the schematic.
      - Under the supply square wave the range-L period moved by up to 0.37%
        at tt, and OUT carried about 10 mVpp.
      - serious
-     - @RV4_FIX@
+     - The fold cascode gate, which carried 7% of VDD at 10 MHz, is decoupled
+       (Design Failure Notes 2.11), and a 12 x 12 um clamp diode that would
+       have coupled 4.6 fC a ripple edge was replaced by a PMOS clamp (2.14).
+       The range-L shift is still 0.27% at tt (2.8).
      - ``supply_shift_l``, ``supply_shift_h``, ``ripple_out_l``
    * - RV-5
      - The swing error's sigma was 5.3 mV over 29 samples against 4 mV, with
@@ -240,7 +249,8 @@ table are from that run, on the schematic.
      - minor
      - The main job runs the pixel bench with its plot. The whole frame stays
        a make target.
-     - the README's first command
+     - the README's first command, about 20 minutes of one core at tt, more
+       than the few minutes planned
    * - RV-8
      - At ff_hot the range-L packet is 88.8 fC, so OVF sets from about 91% of
        full scale.

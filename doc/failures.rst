@@ -180,6 +180,15 @@ while it was designed, and are not part of CI.
    0.48 to 0.60 V above VDD at 100 nA over the corners, couples well under
    1 fF, and leaks 8 pA at ff_hot with its 8 um channel.
 
+2.15 Supply power over its limit (open)
+   The power bench gives 18.1 uW at tt (17.05 uW for the pixel and
+   1.04 uW for the counter) against 13 uW, up from 9.76 uW in the first
+   cut. The OTA carries about twelve more units since its reset loop was
+   mended (2.9), about 2.9 uW, the comparator's mean current over a
+   one-microsecond window with one decision rose from 2.5 to 4.9 uA at tt
+   with its 24-times boost and clamp follower, and the one-shot's timers now
+   run from parallel NB units. The budget has not been rebalanced yet.
+
 3 Comparator and one-shot
 =========================
 
@@ -270,6 +279,33 @@ while it was designed, and are not part of CI.
    cells fell where a ramp of a few fF, or the readout output inside a kick
    loop, crossed a switching threshold (note 4.6).
 
+   Without ``trtol=1``, with the new blocks and the extracted core, the
+   stops are more frequent. In the sign-off run of this state the transfer
+   bench stopped in 8, 6 and 6 of its ten runs at tt, ss_cold and ff_hot,
+   mostly at the low currents, whose maximum step is a fortieth of a long
+   period (up to 250 ns). The supply bench, at a 25 ns maximum step,
+   stopped in none of its 18 runs at tt, one at ff_hot and two at ss_cold.
+   Two of the 30 offset samples, the pixel bench at ss_cold and the
+   reverse bench at every corner (after its measures) stopped too. The
+   cases were cut down to decks that run in seconds. A deck of the bias and
+   the one-shot alone, its trigger pulsed every 1.4 us at a 27.8 ns maximum
+   step, stops, and the comparator alone on the same ramps does not. The
+   one-shot's set/clear latch alone does not stop. A stop falls where a
+   node of a few fF jumps within one step, either a readout inside a
+   regenerative loop or a stack node kicked by a trigger edge (set_mid,
+   pushed from 0.99 to 1.08 V by the gate-drain capacitance of XM1).
+   ngspice's truncation-error check holds each capacitor's charge only to
+   its charge tolerance of 10 fC, so such a node does not limit the step.
+   With 15 fF on the three readout outputs the one-shot deck ran through,
+   and with 5 fF it still stopped. In a range-L transfer case the options
+   ``method=trap``, a charge tolerance of 1e-16 or a 5 ns maximum step ran
+   through, at 0.9, 4 and 1.7 times the timepoints, while trap also stopped
+   in eight of the ten transfer runs on the extracted core. These options
+   were used for diagnosis only. The mend belongs in the one-shot's cell,
+   where every node inside a regenerative loop and every node whose
+   switching sets a time must carry a defined capacitance. The cell of this
+   state does not do so yet.
+
 4.2 Timestep too small while the one-shot fires again
    The first offset bench held the comparator input above VTH for 10 us, so
    the one-shot fired again every 136 ns, and 24 of 30 samples stopped with
@@ -335,6 +371,15 @@ while it was designed, and are not part of CI.
    periods spanned the wait for the sensor and range L read 9.5% of
    linearity at tt. The first ramp after power-up can also take up to two
    periods. Each run now lasts fourteen periods after the sensor comes on.
+
+4.10 Benches far over their timepoint budget
+   A steady-state spike of the whole pixel now costs about 700 to 900
+   transient timepoints, accepted and rejected, on the extracted core,
+   against the 250 of the simulation budget. In the sign-off run the pixel
+   bench took 247,000 timepoints at tt (budget 50,000), the supply bench
+   303,000 (budget 120,000) and a completed transfer run 12,500 for 14
+   spikes. The pixel bench took 22 minutes of one core at tt, about 5 ms a
+   timepoint. The README lists each bench's figure against its budget.
 
 5 Drawn core
 ============

@@ -10,10 +10,14 @@ is I / (Cint x 0.4 V): 1 MHz at 100 nA in range L (Cint = 250 fF) and at
 800 nA in range H (2 pF), or 1,000 counts in a 1 ms frame. A SystemVerilog
 counter counts the spikes of each frame.
 
-The comparator's tail current rests near 0.2 uA and is boosted more than
-ten times only in a window just below VTH, and the OTA's first stage and output sink are boosted
-only during the reset pulse. A self-biased PTAT generator with start-up biases
-every block.
+The comparator's tail current rests near 0.25 uA and is boosted twenty
+times only in a window just below VTH, and the OTA's first stage and output
+sink are boosted only during the slewing part of the reset. Each reset opens
+the sensor pin first (ISO), then closes the reset switches (RST) and raises
+the boost, drops the boost while RST is still closed, opens RST and closes
+ISO last. A self-biased PTAT generator with start-up biases every block. The
+comparator and the one-shot are drawn as one cell, `core`, by a script with
+the kit's PCells, and every pixel bench simulates its extracted netlist.
 
 ## 1 Block diagram
 
@@ -36,113 +40,160 @@ The blocks are listed below, one SPICE subcircuit a file in `cells/`.
 |---|---|---|
 | bias | `cells/bias.spice` | PTAT current of 200 nA at tt with an rppd resistor, start-up, gate lines NB, PB, NC, PC |
 | ota | `cells/ota.spice` | PMOS-input folded cascode, PMOS common-source output, cascode compensation, reset boost |
-| capbank | `cells/capbank.spice` | eight 250 fF MIM units with reset switches, range switches, isolation switch |
-| comparator | `cells/comparator.spice` | NMOS pair with a tail boosted near VTH by an offset sense pair |
-| oneshot | `cells/oneshot.spice` | ISO, RST and BOOST sequence with starved-inverter timing and hold-off re-fire |
-| ctia, core, pixel | `cells/ctia.spice`, `cells/core.spice`, `cells/pixel.spice` | levels above the leaves |
+| capbank | `cells/capbank.spice` | eight 250 fF MIM units with reset switches, range switches, isolation switch, PMOS clamp on IIN |
+| comparator | `cells/comparator.spice` | NMOS pair with a tail boosted near VTH by a 32:1 offset pair, second-stage sink that follows the tail |
+| oneshot | `cells/oneshot.spice` | ISO, RST and BOOST sequence from starved timers on MIM capacitors, hold-off re-fire |
+| core | `cells/core.spice`, `layout/core.py` | comparator and one-shot, drawn as one cell and extracted |
+| ctia, pixel | `cells/ctia.spice`, `cells/pixel.spice` | levels above the leaves |
 | counter | `rtl/counter.sv` | free-running Gray counter on SPIKE, captured on FRAME, 10-bit count with overflow |
 
 ## 2 Results
 
-Every figure below is from the schematic (no layout is drawn yet), with the
-kit's junction areas and estimated wire loads, at the corners of the
-specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and
-ff_hot (ff, 1.32 V, 85 C, bcs passives). They come from one run of `.ci/run`
-on a clean clone, which runs `signoff run signoff/pixel.toml` whole, with the
-circuits and benches of this commit. A run leaves its figures in
-`build/signoff/pixel/spec/values.csv`. "No value" marks a corner where ngspice
-stopped with "timestep too small" in one of the bench's runs, which voids that
-bench at that corner. Every row marked pending is on the pending list with
-its reason, and power and frame_count are specified at tt only.
+The figures below come from one run of `.ci/run` on a clean clone of this
+commit, which runs `signoff run` whole on `signoff/core.toml` and
+`signoff/pixel.toml`. The corners are the specification's: tt (1.2 V, 27 C),
+ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs
+passives). The bias, the OTA and the bank are schematics with the kit's
+junction areas and estimated wire loads, and the core is its extracted
+netlist (capacitance only) in every bench that holds it. The source column
+says which. "No value" marks a corner where ngspice stopped with "timestep
+too small" in one of the bench's runs, which voids the bench there (Design
+Failure Notes 4.1). Every row that is not met is on the pending list with its
+reason. Power and frame_count are specified at tt only.
 
-| Row | Limit | tt | ss_cold | ff_hot | State |
-|---|---|---|---|---|---|
-| linearity_l (% FS) | at most 1 | 0.287 | no value | 0.266 | pending |
-| linearity_h (% FS) | at most 1 | 0.242 | no value | 0.235 | pending |
-| fs_ratio | 7.76 to 8.24 | 7.952 | no value | 7.971 | pending |
-| comparator_delay (ns) | at most 15 | 8.52 | 11.77 | 6.36 | met |
-| supply_shift_l (%) | at most 0.2 | 0.372 | no value | 0.273 | pending |
-| supply_shift_h (%) | at most 0.2 | 0.053 | no value | 0.212 | pending |
-| swing_error (mV, sigma of 30) | at most 4 | no value | | | pending |
-| power (uW) | at most 13 | 9.76 | | | met |
-| frame_count | 450 to 550 | 499 | | | met |
-| miscount (counts) | 0 | 0 | 0 | 0 | met |
-| phase_margin_l (deg) | at least 60 | 90.9 | 92.6 | 90.1 | met |
-| phase_margin_h (deg) | at least 60 | 83.5 | 89.5 | 74.8 | met |
-| phase_margin_reset (deg) | at least 60 | 81.1 | 83.0 | 76.8 | met |
-| startup_time (us) | at most 20 | 2.29 | 2.69 | 1.95 | met |
-| startup_slow | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met |
-| ripple_out_l (mVpp, own row) | at most 8 | 9.62 | no value | 9.01 | pending |
-| reset_residue_l (mV, own row) | -1.5 to 1.5 | 16.6 | no value | 21.4 | pending |
-| reset_residue_h (mV, own row) | -1.5 to 1.5 | -6.6 | no value | -11.1 | pending |
-| noise, model_agreement | | not built | | | pending |
-| logic_failures, logic_reset, flow rows | | not built | | | pending |
+| Row | Limit | tt | ss_cold | ff_hot | Source | State |
+|---|---|---|---|---|---|---|
+| linearity_l (% FS) | at most 1 | no value | no value | no value | pixel, extracted core | pending |
+| linearity_h (% FS) | at most 1 | no value | no value | no value | pixel, extracted core | pending |
+| fs_ratio | 7.76 to 8.24 | no value | no value | no value | pixel, extracted core | pending |
+| comparator_delay (ns), pixel | at most 15 | 11.55 | 12.14 | 10.86 | extracted core | met |
+| comparator_delay (ns), core alone | at most 15 | 11.55 | 12.14 | 10.86 | extracted core | met |
+| supply_shift_l (%) | at most 0.2 | 0.272 | no value | no value | pixel, extracted core | pending |
+| supply_shift_h (%) | at most 0.2 | 0.045 | no value | no value | pixel, extracted core | pending |
+| swing_error (mV, sigma of 30) | at most 4 | no value | | | pixel, extracted core | pending |
+| power (uW) | at most 13 | 18.09 | | | pixel, extracted core, counter cells | pending |
+| frame_count | 450 to 550 | @FRAME@ | | | pixel, extracted core | @FRAMESTATE@ |
+| miscount (counts) | 0 | 0 | no value | 0 | pixel, extracted core | pending |
+| phase_margin_l (deg) | at least 60 | 90.0 | 91.6 | 89.6 | schematic | met |
+| phase_margin_h (deg) | at least 60 | 84.6 | 89.0 | 82.1 | schematic | met |
+| phase_margin_reset (deg) | at least 60 | 68.5 | 68.2 | 64.0 | schematic | met |
+| startup_time (us) | at most 20 | 2.29 | 2.69 | 1.95 | schematic | met |
+| startup_slow | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic | met |
+| ripple_out_l (mVpp, own row) | at most 8 | 85.7 | no value | no value | pixel, extracted core | pending |
+| reset_residue_l (mV, own row) | -1.5 to 1.5 | no value | no value | no value | pixel, extracted core | pending |
+| reset_residue_h (mV, own row) | -1.5 to 1.5 | no value | no value | no value | pixel, extracted core | pending |
+| reverse_clamp (mV, own row) | at most 700 | no value | no value | no value | pixel, extracted core | pending |
+| reverse_recovery (us, own row) | at most 90 | no value | no value | no value | pixel, extracted core | pending |
+| noise, model_agreement | | not built | | | | pending |
+| logic_failures, logic_reset, flow rows | | not built | | | | pending |
 
-swing_error has no value because one of its 30 samples stopped at power-up.
-The other 29 give a sigma of 5.3 mV, and an earlier set of 30 gave 4.03 mV.
-The power is 8.71 uW for the pixel and 1.05 uW for the counter.
-The phase margins come from `signoff sim signoff/pixel.toml loop` at each
-corner, run after the clean-clone run, once the loop bench's comparator
-replica had gained the offset sense device that also loads OUT.
+The 30 offset samples complete but for two that stopped. The other 28 give
+a swing-error sigma of 2.02 mV, with the OTA at 1.66 mV and the comparator
+at 1.16 mV. The power is 17.05 uW for the pixel and 1.04 uW for the counter.
+The reverse bench stopped at every corner, at tt and ff_hot after its
+measures had run, which read IIN 542 and 462 mV above VDD and a recovery of
+71 and 73 us. The ripple figure on OUT has not been checked against the
+waveforms.
 
-The transfer bench also prints, with no row of their own, the charge per
-packet at 50% of full scale, the residues at the end of the reset pulse and
-the virtual-ground shift. The comparator bench prints the supply current of
-the comparator and idle one-shot with the input far below VTH and 100 mV
-below it, which shows the dynamic bias at work.
+The benches also print figures that have no row. The reset bench, which
+drives the CTIA through its reset sequence from PWL sources, is not run by
+`signoff run`, because no row reads it, and its figures below come from
+`signoff sim signoff/pixel.toml reset` at each corner on this commit.
 
 | Recorded figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| packet charge at 50% FS, range L (fC) | 100.1 | no value | 88.8 |
-| packet charge at 50% FS, range H (fC) | 797.8 | no value | 708.7 |
-| Cint residue at the end of the pulse, range L (mV) | 0.27 | no value | 0.62 |
-| virtual-ground shift, 10 to 90% FS, range H (mV) | -6.3 | no value | -5.8 |
-| core supply at rest, one-shot idle (uA) | 0.22 | 0.15 | 0.46 |
-| core supply with the input 100 mV below VTH (uA) | 3.42 | 1.74 | 6.05 |
-| one-shot pulse (ns) | 56.3 | 74.2 | 44.2 |
-| one-shot period with the trigger held high (ns) | 136 | 185 | 103 |
 | DC gain of the OTA (dB) | 107.8 | 108.1 | 97.5 |
-| bias current, unit PMOS (nA) | 200 | 149 | 270 |
+| OTA input noise at 1 kHz, estimate from .noise (nV/rtHz) | 432 | 403 | 464 |
+| OTA white input noise, estimate from .noise (nV/rtHz) | 78.5 | 75.7 | 82.0 |
+| leakage into the summing node (pA) | -5.9 | -0.9 | -61.8 |
+| comparator trip on a 10 mV/us ramp, from VTH (mV) | 0.41 | 0.62 | 0.08 |
+| comparator trip on a 0.4 V/us ramp, from VTH (mV) | 6.45 | 6.85 | 5.77 |
+| core supply at rest, one-shot idle (uA) | 0.26 | 0.26 | 0.50 |
+| core supply with the input 100 mV below VTH (uA) | 4.26 | 3.38 | 5.78 |
+| RST pulse on the extracted core (ns) | 420 | 546 | 293 |
+| summing-node residue before RST opens, range L / H, reset bench (mV) | 0.21 / -0.76 | -0.18 / -0.79 | 1.32 / 2.13 |
+| bias start-up time (us) | 2.29 | 2.69 | 1.95 |
 
-## 3 Use
+Each bench prints its transient timepoints, accepted and rejected, read from
+ngspice's `rusage`. The table gives the largest run at each corner against
+the simulation budget. A bench whose runs stopped spent fewer timepoints
+than it would have.
 
-The main job simulates the whole pixel at tt counting one 1 ms frame at
-50 nA in range L, through the sign-off tool, and plots the integrator ramp
-and the spikes to `build/frame_ramp.png`:
+| Bench | Budget a corner | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| transfer | 40,000 | 63,532 (8 of 10 runs stopped) | 67,990 (6 stopped) | 87,241 (6 stopped) |
+| supply | 120,000 | 303,288 | 237,008 (2 stopped) | 342,897 (1 stopped) |
+| pixel | 50,000 | 246,965 | 139,748 (stopped) | 304,498 |
+| frame | 170,000 | @FRAMETP@ | | |
+| offset | 3,000 a sample | 2,875 at most | | |
+| power | 10,000 | 10,122 | | |
+| comparator | 10,000 | 6,705 | 5,840 | 7,668 |
+| startup | 10,000 | 4,112 | 4,112 | 4,095 |
+| reverse | | 7,227 (stopped) | 1,421 (stopped) | 12,888 (stopped) |
 
-    make frame
+The whole `.ci/run` took @CIMIN@ minutes on 8 cores. A steady-state spike
+now costs 700 to 900 timepoints, three times the budget's 250, so a 2-core
+machine would need more than CI's 120 minutes (Design Failure Notes 4.10).
 
-The plot below was made this way by `model/plot_frame.py` from the frame
-bench at tt, on the schematic. It shows the ramp of OUT from VREF to VTH and
-the SPIKE pulse that each reset gives.
+## 3 Layout of the core
 
-![Integrator ramp and spikes at 50 nA in range L](doc/frame_ramp.png)
+The comparator and the one-shot are drawn as one cell by `layout/core.py`
+with the kit's PCells. NMOS stand under a Metal3 routing channel and PMOS,
+mirrored, over it, each block over a channel of its own height. The input
+pair is common-centroid (ABBA) with dummies, inside a substrate ring and an
+n-well guard ring, and the 32:1 offset pair and the boost mirror are
+interdigitated. `signoff run signoff/core.toml` passes DRC and LVS, and the
+comparator delay on the extracted core is met at every corner. The cell is
+about 300 x 33 um. The picture below was made from the built GDS by
+`layout/plot.py` (`make doc/core_layout.png`).
+
+![Layout of the core](doc/core_layout.png)
+
+## 4 Use
+
+The main job simulates the whole pixel at tt on the extracted core, powering
+up with the sensor on and counting short frames in both ranges, and plots the
+integrator ramp and the spikes to `build/pixel_ramp.png`. It takes about
+20 minutes of one core:
+
+    make pixel
+
+The plot below was made this way by `model/plot_frame.py` from the pixel
+bench at tt in the run above. OUT ramps from VREF to VTH, and each reset
+returns it to VREF while the sensor pin is isolated.
+
+![Integrator ramp and spikes at 90 nA in range L](doc/pixel_ramp.png)
 
 The tests build the counter and run the measurement code's tests:
 
     make test
 
-`make signoff` runs the whole sign-off, which CI runs through `.ci/run`.
+`make signoff` runs the whole sign-off, which CI runs through `.ci/run`, and
+`make crossings` runs the block benches at the corner crossings, outside CI
+(`doc/crossings.rst`). `make frame` runs the 1 ms frame bench alone.
 
-## 4 Tools
+## 5 Tools
 
 The project needs the `signoff` command, which runs every bench at the
-corners of `signoff/pixel.limits.toml` and holds each figure to its limit.
-Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF
-OPEN has failed items, all of them on the pending list `signoff/pending`.
+corners of the locked limits and holds each figure to its limit, and checks
+the drawn core's DRC, LVS and extraction. Only a run that ends in SIGNOFF
+PASS is signed off. A run that ends in SIGNOFF OPEN has failed items, all of
+them on the pending list `signoff/pending`.
 
 It also needs ngspice 45 with OSDI and d_cosim, Icarus Verilog, Yosys with
-read_slang, and the IHP SG13G2 kit under `PDK_ROOT`. The Python packages are
-in `requirements.txt`.
+read_slang, KLayout with its Python module, and the IHP SG13G2 kit under
+`PDK_ROOT`. The Python packages are in `requirements.txt`.
 
-## 5 Layout of the repository
+## 6 Layout of the repository
 
 | Folder | Content |
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
 | `benches/` | ngspice decks, one for each bench of the sign-off configuration |
 | `rtl/` | counter, its d_cosim wrapper, synthesis script and netlist writer |
-| `model/` | measurement code used by the benches' post scripts |
-| `signoff/` | sign-off configuration, the copied limits and the pending list |
-| `tests/` | tests of the measurement code |
-| `doc/` | design review table and design failure notes |
+| `layout/` | the core's layout script and its picture script |
+| `model/` | measurement code used by the benches' post scripts, and the plot |
+| `signoff/` | sign-off configurations, the copied limits and the pending list |
+| `crossings/` | configuration of the corner crossings, run outside CI |
+| `tests/` | tests of the measurement code, and planted faults in `tests/faults/` |
+| `doc/` | design review table, design failure notes, crossing results, plots |
