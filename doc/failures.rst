@@ -213,17 +213,52 @@ while it was designed, and are not part of CI.
 5 Drawn core
 ============
 
-5.1 Comparator delay on the extracted core (open)
+5.1 Comparator delay on the extracted core
    On the extracted core the 10 mV step gave 22.3 ns at ss_cold, 14.3 ns at
    tt and 10.6 ns at ff_hot, against 15 ns. The layout put 12 to 18 fF on
    out1 and 8 to 14 fF on gain, where the schematic's estimate was 2 fF. At
    ss_cold the clamp gated from the tail held out1 near 1.0 V, close to VDD,
    so the decision slewed out1 down by about 0.4 V at the small current that
-   a 10 mV overdrive gives, and then slewed gain. The clamp is now gated by
-   an NMOS follower of load, which holds out1 near load, and its devices
-   stand beside the input pair. The extracted core gives 17.1 ns at
-   ss_cold, 13.1 ns at tt and 10.9 ns at ff_hot. The five crossings on the
-   schematic give 5.9 to 8.4 ns. The schematic run at ss_cold without wire
-   loads stopped with "timestep too small" at 3.67 us, while the one-shot
-   fired again, and has not been cut down yet. The remaining delay at
-   ss_cold is the slew of out1 and gain below balance.
+   a 10 mV overdrive gives, and then slewed gain. A clamp gated by an NMOS
+   follower of load brought ss_cold to 17.1 ns. Out1 still started 190 mV
+   above load and had to fall about 130 mV below it, at about 15 mV/ns,
+   before the output stage turned on.
+
+   The output inverter now stands at the end of the comparator's rows, beside
+   the one-shot's first devices. The input pair's rings stand between the
+   tail and the output stage, with the output branch on the inner slots and
+   the loads centred over the pair. The decision net fell from 35 to 12.5 fF.
+   Out1, load and gain carry 13.8, 18.5 and 7.4 fF, and at ss_cold each
+   femtofarad on out1 or gain still costs about 0.2 ns. The circuit changed
+   in four places. A wider clamp device and a shorter follower hold out1
+   125 mV above load. The input pair is 16/1 um, still 16 um2 a side, and
+   runs in weak inversion. The output stage is two load fingers over a
+   quarter of the tail and draws that current only after the decision. The
+   offset pair's tail is a 2/8 um device on NB, which carries 0.21 to
+   0.23 uA at every corner where a unit copy gives 0.15 uA at ss_cold and
+   0.32 uA at ff_hot, and the boost is 20 times the sense current. The
+   boosted current rose from 2.5 to 3.4 uA at ss_cold and fell from 5.0 to
+   4.3 uA at tt.
+
+   The extracted core now gives 12.1 ns at ss_cold, 11.5 ns at tt and
+   10.9 ns at ff_hot, with the slow trip point 0.1 to 0.6 mV above VTH. The
+   five crossings on the schematic give 6.3 to 7.6 ns. The comparator's mean
+   current over a range-L full-scale period at tt, on the schematic, fell
+   from 2.96 to 2.60 uA, and its offset sigma over 28 of 30 samples at tt
+   from 1.3 to 1.1 mV. A load of eight 1/0.5 um fingers gained a further
+   1.5 ns but raised that sigma to at least 1.7 mV, and a first inverter
+   with a lower threshold gained 0.5 ns but put the trip point 1.2 mV below
+   VTH at ff_hot_low. Neither was kept.
+
+   The long decision track had coupled 12 fF into NB and lifted it by about
+   9 mV during each pulse, which sped up every timer of the one-shot. Without
+   it the extracted pulse at tt is 420 ns, against 361 ns before.
+
+   The bench runs at all three corners on the extracted core and at the five
+   crossings on the schematic. With INP held 10 or 20 mV above VTH for 8 to
+   11 us, so that the one-shot fires again, the extracted core ran at every
+   corner at maximum steps of 2, 5 and 10 ns. At ff_hot it stopped with
+   "timestep too small" once at 15 ns and once at 20 ns, and ran at 25 ns
+   and in two other runs at 15 and 20 ns. Both stops fell about 175 ns into
+   a pulse, where the boost timer's ramp crosses its readout threshold
+   (note 4.6), while the comparator stood settled.
