@@ -262,3 +262,9 @@ while it was designed, and are not part of CI.
    and in two other runs at 15 and 20 ns. Both stops fell about 175 ns into
    a pulse, where the boost timer's ramp crosses its readout threshold
    (note 4.6), while the comparator stood settled.
+
+   On the schematic, without wire loads, the pixel bench at tt now stops at
+   52.9 us at a comparator decision, where the first inverter's output and
+   the decision net flip within about 0.3 ns on 3 to 5 fC. With the extracted
+   core in their place the pixel bench runs at tt and ss_cold and counts
+   every spike.
