@@ -434,6 +434,13 @@ while it was designed, and are not part of CI.
    a pulse, where the boost timer's ramp crosses its readout threshold
    (note 4.6), while the comparator stood settled.
 
+   On the schematic, without wire loads, the pixel bench at tt now stops at
+   52.9 us at a comparator decision, where the first inverter's output and
+   the decision net flip within about 0.3 ns on 3 to 5 fC. With the extracted
+   core in its place the pixel bench ran at tt and ss_cold in a separate
+   configuration and counted every spike. In the sign-off run it ran at tt
+   and ff_hot and stopped at ss_cold (note 4.1).
+
 5.2 Extracted delay of 44 ns from a one-row core
    The first drawing put every device in one row, NMOS then PMOS, with all
    nets on one channel above. The extraction put 35 to 55 fF on the
