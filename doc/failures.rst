@@ -379,7 +379,10 @@ while it was designed, and are not part of CI.
    bench took 247,000 timepoints at tt (budget 50,000), the supply bench
    303,000 (budget 120,000) and a completed transfer run 12,500 for 14
    spikes. The pixel bench took 22 minutes of one core at tt, about 5 ms a
-   timepoint. The README lists each bench's figure against its budget.
+   timepoint. The frame bench had not finished its 1.15 ms after 61 minutes
+   of one core, about 650,000 timepoints, so it is now held to 60 minutes,
+   which keeps CI near an hour on 8 cores, and its row stays pending. The
+   README lists each bench's figure against its budget.
 
 5 Drawn core
 ============

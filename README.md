@@ -72,7 +72,7 @@ reason. Power and frame_count are specified at tt only.
 | supply_shift_h (%) | at most 0.2 | 0.045 | no value | no value | pixel, extracted core | pending |
 | swing_error (mV, sigma of 30) | at most 4 | no value | | | pixel, extracted core | pending |
 | power (uW) | at most 13 | 18.09 | | | pixel, extracted core, counter cells | pending |
-| frame_count | 450 to 550 | @FRAME@ | | | pixel, extracted core | @FRAMESTATE@ |
+| frame_count | 450 to 550 | no value | | | pixel, extracted core | pending |
 | miscount (counts) | 0 | 0 | no value | 0 | pixel, extracted core | pending |
 | phase_margin_l (deg) | at least 60 | 90.0 | 91.6 | 89.6 | schematic | met |
 | phase_margin_h (deg) | at least 60 | 84.6 | 89.0 | 82.1 | schematic | met |
@@ -87,7 +87,10 @@ reason. Power and frame_count are specified at tt only.
 | noise, model_agreement | | not built | | | | pending |
 | logic_failures, logic_reset, flow rows | | not built | | | | pending |
 
-The 30 offset samples complete but for two that stopped. The other 28 give
+The frame bench is held to 60 minutes. In an earlier run of the same circuits
+with a 110-minute limit it had not finished after 61 minutes of one core,
+about 650,000 timepoints. The 30 offset samples complete but for two that
+stopped. The other 28 give
 a swing-error sigma of 2.02 mV, with the OTA at 1.66 mV and the comparator
 at 1.16 mV. The power is 17.05 uW for the pixel and 1.04 uW for the counter.
 The reverse bench stopped at every corner, at tt and ff_hot after its
@@ -124,7 +127,7 @@ than it would have.
 | transfer | 40,000 | 63,532 (8 of 10 runs stopped) | 67,990 (6 stopped) | 87,241 (6 stopped) |
 | supply | 120,000 | 303,288 | 237,008 (2 stopped) | 342,897 (1 stopped) |
 | pixel | 50,000 | 246,965 | 139,748 (stopped) | 304,498 |
-| frame | 170,000 | @FRAMETP@ | | |
+| frame | 170,000 | did not finish in 60 minutes | | |
 | offset | 3,000 a sample | 2,875 at most | | |
 | power | 10,000 | 10,122 | | |
 | comparator | 10,000 | 6,705 | 5,840 | 7,668 |
