@@ -90,9 +90,8 @@ reason. Power and frame_count are specified at tt only.
 The frame bench is held to 60 minutes. In an earlier run of the same circuits
 with a 110-minute limit it had not finished after 61 minutes of one core,
 about 650,000 timepoints. The 30 offset samples complete but for two that
-stopped. The other 28 give
-a swing-error sigma of 2.02 mV, with the OTA at 1.66 mV and the comparator
-at 1.16 mV. The power is 17.05 uW for the pixel and 1.04 uW for the counter.
+stopped. The other 28 give a swing-error sigma of 2.02 mV, with the OTA at
+1.66 mV and the comparator at 1.16 mV. The power is 17.05 uW for the pixel and 1.04 uW for the counter.
 The reverse bench stopped at every corner, at tt and ff_hot after its
 measures had run, which read IIN 542 and 462 mV above VDD and a recovery of
 71 and 73 us. The ripple figure on OUT has not been checked against the
