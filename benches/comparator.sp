@@ -58,7 +58,7 @@ Cspike    spike  0  86f
 
 .control
 set num_threads=1
-save inp inn_source vdd_core rst iso xcore.decision i(vcore)
+save inp inn_source vdd_core rst iso boost spike xcore.decision i(vcore)
 tran 5n 8.4u 0 2n
 
 let supply = -i(vcore)
@@ -157,7 +157,6 @@ let pulse_ns      = (rst_fall - rst_rise)*1e9
 let gap_rise_ns   = (rst_rise - iso_rise)*1e9
 let gap_fall_ns   = (iso_fall - rst_fall)*1e9
 let iso_delay_ns  = (iso_rise - fire_step)*1e9
-let refire_ns     = (rst_third - rst_second)*1e9
 let mean_ua       = charge/1.055e-6*1e6
 
 echo "delay_ns = $&delay_ns"
@@ -171,8 +170,59 @@ echo "pulse_ns = $&pulse_ns"
 echo "gap_rise_ns = $&gap_rise_ns"
 echo "gap_fall_ns = $&gap_fall_ns"
 echo "iso_delay_ns = $&iso_delay_ns"
-echo "refire_ns = $&refire_ns"
 echo "mean_ua = $&mean_ua"
+
+* ------------------------------------------------------------------------------
+* One-shot sequence
+* ------------------------------------------------------------------------------
+* The step holds the decision high for 0.5 us, so the one-shot fires again
+* within it only if its pulse and hold-off together are shorter. A second
+* pulse after the first ramp has started at 3.6 us is that ramp's, and no
+* re-fire period is printed then.
+
+let boost_rise = -1
+let boost_fall = -1
+meas tran boost_rise when v(boost)=$&half rise=1 from=2.9u
+meas tran boost_fall when v(boost)=$&half fall=1 from=2.9u
+foreach name boost_rise boost_fall
+  if $name < 0
+    echo "measure $name failed: the one-shot raised no boost"
+    quit 1
+  end
+end
+
+let boost_lag_ns  = (boost_rise - rst_rise)*1e9
+let boost_lead_ns = (rst_fall - boost_fall)*1e9
+let boost_ns      = (boost_fall - boost_rise)*1e9
+let iso_open_ns   = (iso_fall - iso_rise)*1e9
+echo "boost_lag_ns = $&boost_lag_ns"
+echo "boost_lead_ns = $&boost_lead_ns"
+echo "boost_ns = $&boost_ns"
+echo "iso_open_ns = $&iso_open_ns"
+if rst_second < 3.6e-6
+  let refire_ns = (rst_second - rst_rise)*1e9
+  echo "refire_ns = $&refire_ns"
+else
+  echo "no re-fire while the step held the decision high"
+end
+
+* one SPIKE for each of the two fast ramps
+let spikes = 0
+let level = v(spike)
+let index = 1
+while index < length(time)
+  if time[index] > 4.5e-6
+    if time[index] < 5.8e-6
+      if level[index] > half
+        if level[index-1] <= half
+          let spikes = spikes + 1
+        end
+      end
+    end
+  end
+  let index = index + 1
+end
+echo "ramp_spikes = $&spikes"
 echo "timepoints = $&timepoints"
 rusage tranpoints traniter
 .endc

@@ -85,32 +85,36 @@ end
 if abs(fast_pc) < smallest
   let smallest = abs(fast_pc)
 end
+* A core that has not started by the end of the run has no settling edge: its
+* start-up time is reported as the run length, a lower bound, which fails the
+* row rather than leaving it without a value.
 if smallest < 20n
-  echo "startup: the core did not start, smallest unit current $&smallest A"
-  quit 1
-end
+  echo "startup: the core did not start within the 60 us run, smallest unit current $&smallest A"
+  let settle = 60u
+else
 
-* Each band excess falls through zero as its current enters the 5% band.
-* Every current starts at zero, outside the band, so the last fall exists.
-let band_nb = abs(inb - fast_nb) / abs(0.05 * fast_nb) - 1
-let band_pb = abs(ipb - fast_pb) / abs(0.05 * fast_pb) - 1
-let band_nc = abs(inc - fast_nc) / abs(0.05 * fast_nc) - 1
-let band_pc = abs(ipc - fast_pc) / abs(0.05 * fast_pc) - 1
-meas tran enter_nb when band_nb=0 fall=last
-meas tran enter_pb when band_pb=0 fall=last
-meas tran enter_nc when band_nc=0 fall=last
-meas tran enter_pc when band_pc=0 fall=last
+  * Each band excess falls through zero as its current enters the 5% band.
+  * Every current starts at zero, outside the band, so the last fall exists.
+  let band_nb = abs(inb - fast_nb) / abs(0.05 * fast_nb) - 1
+  let band_pb = abs(ipb - fast_pb) / abs(0.05 * fast_pb) - 1
+  let band_nc = abs(inc - fast_nc) / abs(0.05 * fast_nc) - 1
+  let band_pc = abs(ipc - fast_pc) / abs(0.05 * fast_pc) - 1
+  meas tran enter_nb when band_nb=0 fall=last
+  meas tran enter_pb when band_pb=0 fall=last
+  meas tran enter_nc when band_nc=0 fall=last
+  meas tran enter_pc when band_pc=0 fall=last
 
-* latest entry
-let settle = enter_nb
-if enter_pb > settle
-  let settle = enter_pb
-end
-if enter_nc > settle
-  let settle = enter_nc
-end
-if enter_pc > settle
-  let settle = enter_pc
+  * latest entry
+  let settle = enter_nb
+  if enter_pb > settle
+    let settle = enter_pb
+  end
+  if enter_nc > settle
+    let settle = enter_nc
+  end
+  if enter_pc > settle
+    let settle = enter_pc
+  end
 end
 
 let time_us             = settle * 1e6

@@ -4,147 +4,176 @@
 
 .subckt oneshot VDD VSS TRIG RST RSTB ISO ISOB BOOST SPIKE NB
 
-* ------------------------------------------------------------------------------
-* Set and clear latch
-* ------------------------------------------------------------------------------
-* TRIG sets the latch only while the hold-off has ended, so a TRIG held high
-* fires again once a hold-off has passed.
-XM1    set_mid       TRIG          VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM2    fire_n        armed         set_mid       VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM3    fire_n        fire          VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM4    set_top       TRIG          VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM5    set_top       armed         VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM6    fire_n        fire          set_top       VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM7    fire          pulse_end     VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM8    fire          fire_n        VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM9    clear_top     pulse_end     VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM10   fire          fire_n        clear_top     VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* The sequencer holds no latch. Each timer's state is the voltage on its MIM
+* ramp, and every readout is a plain inverter chain, so no node has two
+* solutions within a long time step and no feedback loop regenerates.
 
 * ------------------------------------------------------------------------------
-* Gap timer, ISO to RST
+* Bias line filter
 * ------------------------------------------------------------------------------
-* Every timer discharges a MIM capacitor from parallel NB units or a stack of
-* them and is recharged at once when its input falls. No ramp carries less
-* than about 10 fF, so layout loads move the timing little, and a ramp
-* remains visible to the simulator's charge tolerance (10 fC) as it switches.
-XM11   gap_ramp      fire          VDD           VDD  sg13_lv_pmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM12   gap_ramp      fire          gap_foot      VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM13   gap_foot     NB            VSS           VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM14   gap_foot     NB            VSS           VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM15   gap_foot     NB            VSS           VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM16   reset_on      gap_ramp      VSS           VSS  sg13_lv_nmos  w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XM17   reset_on      gap_ramp      VDD           VDD  sg13_lv_pmos  w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XC1    gap_ramp      VSS           cap_cmim w=2.4u l=2.4u
+* The units take NB through a long device in triode and hold it on a 60 um2
+* MOS capacitor. Each ramp charged at the start kicks the units' gates through
+* their overlap. Taken straight from NB, that raised the shared line by 4 to
+* 5 mV at ss_cold, and after a failed large step the bias cell's iteration
+* did not recover.
+XM1    nb_local     VDD          NB           VSS  sg13_lv_nmos  w=0.15u  l=8u     as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM2    VSS          nb_local     VSS          VSS  sg13_lv_nmos  w=6u     l=10u    as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
 
 * ------------------------------------------------------------------------------
-* Lag timer, RST to BOOST
+* Start gate
 * ------------------------------------------------------------------------------
-XM18   lag_ramp      reset_on      VDD           VDD  sg13_lv_pmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM19   lag_ramp      reset_on      lag_foot      VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM20   lag_foot     NB            VSS           VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM21   lag_foot     NB            VSS           VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM22   lag_foot     NB            VSS           VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM23   lag_foot     NB            VSS           VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM24   boost_on      lag_ramp      VSS           VSS  sg13_lv_nmos  w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XM25   boost_on      lag_ramp      VDD           VDD  sg13_lv_pmos  w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XC2    lag_ramp      VSS           cap_cmim w=1.7u l=1.7u
+* start_n goes low while TRIG and armed are both high. It charges both ramps,
+* and it ends when RST recharges the hold-off ramp and armed falls, one
+* non-overlap delay and a few ns later, whether TRIG has fallen or not.
+XM3    start_n      armed        start_mid    VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM4    start_mid    TRIG         VSS          VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM5    start_n      TRIG         VDD          VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM6    start_n      armed        VDD          VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* ------------------------------------------------------------------------------
-* Boost timer
-* ------------------------------------------------------------------------------
-* The three long ramps are read by a long inverter with a weak PMOS, which
-* trips near VT and so narrows the spread of the timing over supply. Its
-* output pulls the ramp down through a long NMOS. That loop regenerates over
-* nanoseconds on the ramp's own 15 to 25 fF, and it ends the crowbar current
-* of the reading inverter.
-XM26   boost_ramp    boost_on      VDD           VDD  sg13_lv_pmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM27   boost_ramp    boost_on      boost_foot    VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM28   boost_foot     NB            VSS           VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM29   boost_sense   boost_ramp    VSS           VSS  sg13_lv_nmos  w=0.15u l=1u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XM30   boost_sense   boost_ramp    VDD           VDD  sg13_lv_pmos  w=0.15u l=2u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XM31   boost_ramp    boost_sense   VSS           VSS  sg13_lv_nmos  w=0.15u l=1u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XM32   boost_stop    boost_sense   VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM33   boost_stop    boost_sense   VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XC3    boost_ramp    VSS           cap_cmim w=3.1u l=3.1u
+* Every stack node is tied to a rail while both its devices are off, because
+* a floating stack node stopped ngspice at the next edge after a long step.
+* Each keeper takes its gate's fast input, since one on a slow input draws
+* crowbar current.
+XM7    start_mid    TRIG         VDD          VDD  sg13_lv_pmos  w=0.15u  l=0.13u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* About 13 fF on start_n, so the step control sees the start wherever it
+* falls, including a re-fire that a slowly rising armed sets off.
+XM8    VSS          start_n      VSS          VSS  sg13_lv_nmos  w=1u     l=1u     as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
 * Pulse timer
 * ------------------------------------------------------------------------------
-* Started by ISO and cleared only after ISO falls, so the latch that this
-* timer clears cannot recharge it within a few gate delays.
-XM34   pulse_ramp    ISO           VDD           VDD  sg13_lv_pmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM35   pulse_ramp    ISO           pulse_foot    VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM36   pulse_foot     NB            pulse_stack1  VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM37   pulse_stack1  NB            VSS           VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM38   pulse_sense   pulse_ramp    VSS           VSS  sg13_lv_nmos  w=0.15u l=1u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XM39   pulse_sense   pulse_ramp    VDD           VDD  sg13_lv_pmos  w=0.15u l=2u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XM40   pulse_ramp    pulse_sense   VSS           VSS  sg13_lv_nmos  w=0.15u l=1u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XM41   pulse_done    pulse_sense   VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM42   pulse_done    pulse_sense   VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM43   pulse_end     pulse_done    VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM44   pulse_end     pulse_done    VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XC4    pulse_ramp    VSS           cap_cmim w=3.7u l=3.7u
+* Each ramp is charged to VDD at the start, discharged by 1u/2u NB units (the
+* bias unit) and read by a long balanced inverter. The inverter trips near
+* VDD/2, so the time follows C*VDD/(2*I) and grows at ss_cold with the OTA's
+* settling. About 43 fF of MIM keeps the ramp large against its wiring.
+* The 0.3 um charge device takes a few ns, inside the start, so the step
+* control follows the start and the units' overlap kick stays gentle.
+XM9    pulse_ramp   start_n      VDD          VDD  sg13_lv_pmos  w=0.3u   l=0.13u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM10   pulse_ramp   nb_local     VSS          VSS  sg13_lv_nmos  w=1u     l=2u     as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XC1    pulse_ramp   VSS          cap_cmim w=5.3u l=5.3u
+
+* reader, long devices against crowbar current on the slow ramp
+XM11   pulse_sense  pulse_ramp   VSS          VSS  sg13_lv_nmos  w=0.15u  l=4u     as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM12   pulse_sense  pulse_ramp   VDD          VDD  sg13_lv_pmos  w=0.15u  l=1.5u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* About 15 fF on each sense node, so the step control sees it switch and
+* resolves the end of the timer at any maximum step.
+XM13   VDD          pulse_sense  VDD          VDD  sg13_lv_pmos  w=1.2u   l=1u     as=0.408p ad=0.408p ps=3.08u pd=3.08u
+
+* buffer
+XM14   pulse_live   pulse_sense  VSS          VSS  sg13_lv_nmos  w=0.15u  l=0.5u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM15   pulse_live   pulse_sense  VDD          VDD  sg13_lv_pmos  w=0.15u  l=0.5u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM16   pulse_end    pulse_live   VSS          VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM17   pulse_end    pulse_live   VDD          VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* fire, high from the start until the ramp passes its trip
+XM18   fire         pulse_end    fire_mid     VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM19   fire_mid     start_n      VSS          VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM20   fire         start_n      VDD          VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM21   fire         pulse_end    VDD          VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM22   fire_mid     start_n      VDD          VDD  sg13_lv_pmos  w=0.15u  l=0.13u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM23   VSS          fire         VSS          VSS  sg13_lv_nmos  w=0.5u   l=1u     as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
-* Tail timer, RST fall to ISO fall
+* Boost timer
 * ------------------------------------------------------------------------------
-XM45   tail_ramp     reset_n       VDD           VDD  sg13_lv_pmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM46   tail_ramp     reset_n       tail_foot     VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM47   tail_foot     NB            VSS           VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM48   tail_foot     NB            VSS           VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM49   tail_foot     NB            VSS           VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM50   tail_end      tail_ramp     VSS           VSS  sg13_lv_nmos  w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XM51   tail_end      tail_ramp     VDD           VDD  sg13_lv_pmos  w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XC5    tail_ramp     VSS           cap_cmim w=2.4u l=2.4u
+* Two units on about 30 fF end the boost at 0.34 of the pulse timer's time
+* from the same start, so BOOST falls 60 to 150 ns before RST at every corner.
+XM24   boost_ramp   start_n      VDD          VDD  sg13_lv_pmos  w=0.3u   l=0.13u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM25   boost_ramp   nb_local     VSS          VSS  sg13_lv_nmos  w=1u     l=2u     as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XM26   boost_ramp   nb_local     VSS          VSS  sg13_lv_nmos  w=1u     l=2u     as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XC2    boost_ramp   VSS          cap_cmim w=4.4u l=4.4u
+
+* reader and buffer
+XM27   boost_sense  boost_ramp   VSS          VSS  sg13_lv_nmos  w=0.15u  l=4u     as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM28   boost_sense  boost_ramp   VDD          VDD  sg13_lv_pmos  w=0.15u  l=1.5u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM29   VDD          boost_sense  VDD          VDD  sg13_lv_pmos  w=1.2u   l=1u     as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM30   boost_live   boost_sense  VSS          VSS  sg13_lv_nmos  w=0.15u  l=0.5u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM31   boost_live   boost_sense  VDD          VDD  sg13_lv_pmos  w=0.15u  l=0.5u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* ------------------------------------------------------------------------------
+* Non-overlap delay
+* ------------------------------------------------------------------------------
+* lag follows fire by one gate delay on a defined load, 3 to 10 ns. The
+* long series devices have their gates on the rails, so they set both edge
+* currents without switching charge of their own. The 2/1 um MOS load keeps
+* the layout's wiring a small part of the node.
+XM32   lag_n        fire         lag_low      VSS  sg13_lv_nmos  w=0.15u  l=0.13u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM33   lag_low      VDD          VSS          VSS  sg13_lv_nmos  w=0.15u  l=3.5u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM34   lag_n        fire         lag_high     VDD  sg13_lv_pmos  w=0.15u  l=0.13u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM35   lag_high     VSS          VDD          VDD  sg13_lv_pmos  w=0.15u  l=2.8u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM36   VSS          lag_n        VSS          VSS  sg13_lv_nmos  w=2u     l=1u     as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XM37   lag          lag_n        VSS          VSS  sg13_lv_nmos  w=0.15u  l=0.5u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM38   lag          lag_n        VDD          VDD  sg13_lv_pmos  w=0.15u  l=0.5u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* ------------------------------------------------------------------------------
+* Reset and isolation drivers
+* ------------------------------------------------------------------------------
+* RST is fire and lag, ISO is fire or lag, so ISO opens one delay before RST
+* closes and closes one delay after RST opens.
+XM39   rst_n        lag          rst_mid      VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM40   rst_mid      fire         VSS          VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM41   rst_mid      fire         VDD          VDD  sg13_lv_pmos  w=0.15u  l=0.13u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM42   rst_n        fire         VDD          VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM43   rst_n        lag          VDD          VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM44   RST          rst_n        VSS          VSS  sg13_lv_nmos  w=0.6u   l=0.13u  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM45   RST          rst_n        VDD          VDD  sg13_lv_pmos  w=1.2u   l=0.13u  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM46   RSTB         RST          VSS          VSS  sg13_lv_nmos  w=0.6u   l=0.13u  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM47   RSTB         RST          VDD          VDD  sg13_lv_pmos  w=1.2u   l=0.13u  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM48   iso_n        fire         VSS          VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM49   iso_n        lag          VSS          VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM50   iso_top      fire         VDD          VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM51   iso_n        lag          iso_top      VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM52   iso_top      fire         VSS          VSS  sg13_lv_nmos  w=0.15u  l=0.13u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM53   ISO          iso_n        VSS          VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM54   ISO          iso_n        VDD          VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM55   ISOB         ISO          VSS          VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM56   ISOB         ISO          VDD          VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * ------------------------------------------------------------------------------
 * Hold-off timer
 * ------------------------------------------------------------------------------
-* Runs from the end of RST. It is recharged only through the gap timer, so
-* its own set of the latch cannot recharge it at once.
-XM52   holdoff_ramp  reset_n       VDD           VDD  sg13_lv_pmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM53   holdoff_ramp  reset_n       holdoff_foot  VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM54   holdoff_foot  NB            holdoff_stack1 VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM55   holdoff_stack1 NB            VSS           VSS  sg13_lv_nmos  w=1u    l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM56   holdoff_sense holdoff_ramp  VSS           VSS  sg13_lv_nmos  w=0.15u l=1u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XM57   holdoff_sense holdoff_ramp  VDD           VDD  sg13_lv_pmos  w=0.15u l=2u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XM58   holdoff_ramp  holdoff_sense VSS           VSS  sg13_lv_nmos  w=0.15u l=1u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XM59   holdoff_done  holdoff_sense VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM60   holdoff_done  holdoff_sense VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM61   armed         holdoff_done  VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM62   armed         holdoff_done  VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XC6    holdoff_ramp  VSS           cap_cmim w=3.5u l=3.5u
+* The ramp is held at VDD while RST is high and runs down from the end of RST.
+* The unit's source is switched, so its drain stays on the ramp and does not
+* jump when the timer starts, which would kick the NB line.
+XM57   holdoff_ramp rst_n        VDD          VDD  sg13_lv_pmos  w=0.3u   l=0.13u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM58   holdoff_ramp nb_local     holdoff_foot VSS  sg13_lv_nmos  w=1u     l=2u     as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XM59   holdoff_foot rst_n        VSS          VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC3    holdoff_ramp VSS          cap_cmim w=4.5u l=4.5u
+
+* reader, armed once the ramp is below its trip
+XM60   armed        holdoff_ramp VSS          VSS  sg13_lv_nmos  w=0.15u  l=4u     as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM61   armed        holdoff_ramp VDD          VDD  sg13_lv_pmos  w=0.15u  l=1.5u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM62   VDD          armed        VDD          VDD  sg13_lv_pmos  w=1.2u   l=1u     as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * ------------------------------------------------------------------------------
-* Output logic and drivers
+* Boost driver
 * ------------------------------------------------------------------------------
-* BOOST covers the lag timer's end to the boost timer's end, so it never
-* switches with RST. ISO is the latch or the tail timer.
-XM63   reset_n       reset_on      VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM64   reset_n       reset_on      VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM65   RST           reset_n       VSS           VSS  sg13_lv_nmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM66   RST           reset_n       VDD           VDD  sg13_lv_pmos  w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM67   RSTB          RST           VSS           VSS  sg13_lv_nmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM68   RSTB          RST           VDD           VDD  sg13_lv_pmos  w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM69   boost_n       boost_on      boost_mid     VSS  sg13_lv_nmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM70   boost_mid     boost_stop    VSS           VSS  sg13_lv_nmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM71   boost_n       boost_on      VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM72   boost_n       boost_stop    VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM73   BOOST         boost_n       VSS           VSS  sg13_lv_nmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM74   BOOST         boost_n       VDD           VDD  sg13_lv_pmos  w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM75   tail_open     tail_end      VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM76   tail_open     tail_end      VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM77   iso_n         fire          VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM78   iso_n         tail_open     VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM79   iso_top       fire          VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM80   iso_n         tail_open     iso_top       VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM81   ISO           iso_n         VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM82   ISO           iso_n         VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM83   ISOB          ISO           VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM84   ISOB          ISO           VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM85   spike_n       fire          VSS           VSS  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM86   spike_n       fire          VDD           VDD  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM87   SPIKE         spike_n       VSS           VSS  sg13_lv_nmos  w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM88   SPIKE         spike_n       VDD           VDD  sg13_lv_pmos  w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* late follows RST by a few ns, so BOOST never switches with RST.
+XM63   late_n       RST          late_low     VSS  sg13_lv_nmos  w=0.15u  l=0.13u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM64   late_low     VDD          VSS          VSS  sg13_lv_nmos  w=0.15u  l=4u     as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM65   late_n       RST          late_high    VDD  sg13_lv_pmos  w=0.15u  l=0.13u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM66   late_high    VSS          VDD          VDD  sg13_lv_pmos  w=0.15u  l=2u     as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM67   VSS          late_n       VSS          VSS  sg13_lv_nmos  w=1u     l=1u     as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XM68   late         late_n       VSS          VSS  sg13_lv_nmos  w=0.15u  l=0.5u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM69   late         late_n       VDD          VDD  sg13_lv_pmos  w=0.15u  l=0.5u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* BOOST is late and the boost ramp above its trip
+XM70   boost_n      boost_live   boost_mid    VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM71   boost_mid    late         VSS          VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM72   boost_n      late         VDD          VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM73   boost_mid    late         VDD          VDD  sg13_lv_pmos  w=0.15u  l=0.13u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM74   boost_n      boost_live   VDD          VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM75   BOOST        boost_n      VSS          VSS  sg13_lv_nmos  w=0.6u   l=0.13u  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM76   BOOST        boost_n      VDD          VDD  sg13_lv_pmos  w=1.2u   l=0.13u  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+
+* ------------------------------------------------------------------------------
+* Spike driver
+* ------------------------------------------------------------------------------
+XM77   spike_n      fire         VSS          VSS  sg13_lv_nmos  w=0.3u   l=0.13u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM78   spike_n      fire         VDD          VDD  sg13_lv_pmos  w=0.6u   l=0.13u  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM79   SPIKE        spike_n      VSS          VSS  sg13_lv_nmos  w=0.6u   l=0.13u  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM80   SPIKE        spike_n      VDD          VDD  sg13_lv_pmos  w=1.2u   l=0.13u  as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 .ends oneshot

@@ -189,6 +189,13 @@ while it was designed, and are not part of CI.
    with its 24-times boost and clamp follower, and the one-shot's timers now
    run from parallel NB units. The budget has not been rebalanced yet.
 
+   The one-shot without a latch, whose ramps are charged once at the start
+   of each pulse, brought the power bench to 14.39 uW at tt (13.35 uW for
+   the pixel, 1.04 uW for the counter, period 1.038 us). At rest the bias
+   draws 0.80 uA, the OTA 4.34 uA against its 3.0 uA share and the core
+   0.26 uA; the comparator's boost, about 3 to 4 uA on average against its
+   1.6 uA share, is the largest dynamic part.
+
 3 Comparator and one-shot
 =========================
 
@@ -306,6 +313,35 @@ while it was designed, and are not part of CI.
    switching sets a time must carry a defined capacitance. The cell of this
    state does not do so yet.
 
+   The one-shot with no latch (note 4.6), with 15 fF on every sense node,
+   did not end the stops in the whole pixel. The range-L transfer case at
+   ss_cold still stopped in 8 of 10 runs, each time at a comparator decision
+   or at the end of a pulse inside a long step, and ngspice named a node
+   that does not matter (vref, with VREF from a 1 ohm source too, and iin,
+   the PTAT node, the one-shot's trigger). Sixteen first decisions of range
+   L were run a case, from the bias-up state: the extracted core stopped in
+   4 of 16, the core's schematic in 9, the one-shot with TRIG held low in
+   none, with its outputs left open in 2, with an ideal NB in 5, without ISO
+   in 1, without BOOST in 2 and without RST in 5. A maximum step of a
+   hundredth of the period stopped in none and a two-hundredth in 2, so the
+   count does not fall with the step. Breakpoints 1 ns apart around the
+   decision ran every case. An iteration limit of 100 and a reltol of 1e-3
+   did not help; an absolute current tolerance of 1e-11 stopped in 2 of 16
+   and was used for diagnosis only. The smallest deck that still stops is
+   the one-shot on an ideal NB driving two inverters, its TRIG a sine with
+   no breakpoint: 10 of 16 runs stopped. A one-shot built on a reset-first
+   set/clear latch, its ramps held by the pulse and charged by switched unit
+   sources, stopped in 11 of 16 and was not kept. Reading ngspice's source
+   suggests a cause in the simulator rather than in the cell: after a
+   Newton failure the iteration is not restarted from the last accepted
+   point, and the compiled device models are evaluated at the previous
+   iterate with no predicted start, so every retry at a smaller step begins
+   from the failed iterate and the step falls to its floor (the last step
+   of each stop is the maximum step times 1.25e-12, after 14 cuts of 100
+   iterations). No deck proves this yet. These are the third and later
+   attempts on this fault; the transfer, supply, offset, reverse and
+   ss_cold pixel rows stay pending with their best figures.
+
 4.2 Timestep too small while the one-shot fires again
    The first offset bench held the comparator input above VTH for 10 us, so
    the one-shot fired again every 136 ns, and 24 of 30 samples stopped with
@@ -331,29 +367,39 @@ while it was designed, and are not part of CI.
    edges, so each spike and each frame edge was seen twice. The bridge now
    has one threshold at 0.6 V.
 
-4.6 Timestep too small at a timer's threshold (open)
+4.6 Timestep too small at a timer's threshold
    With TRIG held high the one-shot bench stopped at ss_cold and
    ff_cold_high, and short decks of the same bench stopped in about half of
-   the runs at maximum steps of 5, 7 and 13 ns. Each stop fell where a node
-   of a few fF was driven through a switching threshold. The tail ramp had
-   only its 2 fF wire load, and the long timers were read through a kick
-   capacitor from a 0.15/1 um inverter whose output carried about 1 fF.
-   ngspice's truncation-error check holds every charge to at least its
-   charge tolerance of 10 fC, so such a node is not seen by the step control.
-   The circuit is idle between events and the step grows to its maximum, and
-   a whole regeneration then falls inside one step. Newton fails there and
-   does not recover at any smaller step. Every timer now discharges a MIM
-   capacitor of at least 1.7 um square (about 10 to 27 fF on each ramp) from
-   parallel NB units, and the kick capacitors were removed. A long timer is
-   read by an inverter with a 2 um PMOS, whose output pulls its ramp down
-   through a 0.15/1 um NMOS. The oneshot bench then runs at tt, ss_cold,
-   ff_hot and at the ss_hot_low, ff_hot_low and ff_wcs crossings, and the
-   short decks run at maximum steps of 2, 5, 7, 10 and 13 ns at the three
-   corners. The ff_cold_high crossing still stops at 6.77 us and ss_bcs at
-   1.83 us, the latter where the hold-off ramp starts to regenerate after a
-   10 ns step. A pulse read at a 13 ns maximum step is also 4 to 6% shorter
-   than at 2 ns, so the long ramps' ends are not resolved at large steps.
-   The pixel bench at ss_cold still stops at 7.83 us, with node vref named.
+   the runs at maximum steps of 5 to 13 ns. Each stop fell where a node of a
+   few fF was driven through a switching threshold inside a regenerative
+   loop. ngspice's truncation-error check holds every charge to at least its
+   charge tolerance of 10 fC, so such a node is not seen by the step
+   control, a whole regeneration falls inside one step, and Newton does not
+   recover at any smaller step. The second timer cells, with MIM ramps and a
+   pull-down on each readout, still stopped at 19.98 us when TRIG was pulsed
+   every 1.4 us at a 27.8 ns maximum step (tt). With 15 fF on each readout
+   that deck ran, but the same cells with 15 fF on every loop node stopped or
+   fired a spurious pulse in two to five of fifteen runs at maximum steps of
+   28 to 250 ns: a latch with two solutions inside a long step took the wrong
+   one while a readout regenerated.
+
+   The one-shot now holds no latch and no regenerative loop. Each timer's
+   state is the voltage on its ramp, charged at the start and read by a
+   plain inverter chain, and the sense node of every readout carries about
+   15 fF. Three more causes of stops were found on the way. A NAND stack
+   node left floating between two off devices stopped the run at the next
+   TRIG edge after a long step, so every stack node has a keeper, driven by
+   the gate's fast input because keepers on the slow readout signals drew
+   140 to 175 fC of crowbar charge at ff_hot. The ramps charged at the start
+   kicked the shared NB line by 4 to 5 mV through the units' gate overlap,
+   and the runs that still stopped named a node of the bias cell and ran
+   through when the one-shot's units took NB from an ideal source. The units
+   now take NB through a 0.15/8 um device in triode onto a 60 um2 MOS
+   capacitor, which leaves a kick of 1.2 mV on NB at ss_cold. TRIG pulsed
+   every 1.4 us for 30 us then runs through at maximum steps of 28, 40, 60,
+   100, 170 and 250 ns at tt, ss_cold and ff_hot, eighteen runs with twenty
+   pulses each, at 9,900 to 11,400 timepoints a run. The oneshot bench runs
+   at the three corners and at the five crossings on the schematic.
 
 4.7 One-shot timing followed the maximum step
    The comparator bench with a 5 ns maximum step read a 52.9 ns pulse
@@ -383,6 +429,14 @@ while it was designed, and are not part of CI.
    of one core, about 650,000 timepoints, so it is now held to 60 minutes,
    which keeps CI near an hour on 8 cores, and its row stays pending. The
    README lists each bench's figure against its budget.
+
+4.11 Planted start-up fault without a value
+   The start-up bench quit with an error where the core had not started, so
+   the planted fault that returns the start-up hold capacitor to VDD gave
+   no value at ss_cold, and ``signoff run`` could not see the row go from
+   met to missed. A core that has not started by the end of the 60 us run
+   now reads a start-up time of 60 us, the run length and a lower bound,
+   which misses the 20 us limit (0.42 for the slow-ramp ratio).
 
 5 Drawn core
 ============
@@ -455,3 +509,24 @@ while it was designed, and are not part of CI.
    each PMOS over the NMOS it shares nets with, and lands tracks low or high
    as their nets come from below or above. The comparator's nets then carry
    8 to 18 fF and the delay at tt fell to 14.3 ns (section 5.1).
+
+5.3 One-shot timing stretched on the extracted core
+   On the extracted core the previous one-shot gave pulses of 255, 361 and
+   470 ns at ff_hot, tt and ss_cold against 126 to 254 ns on its schematic,
+   ISO to RST of 44 to 77 ns against 10 to 18 ns, and a re-fire figure of
+   1.05 to 3.4 us. Its ramps and readouts carried 10 to 40 fF of wiring on
+   10 to 27 fF of MIM. The script moved each PMOS to the median place of
+   all its nets in the NMOS tier and never back, so the one-shot's PMOS
+   piled up at the right end of the block and its tracks ran about 100 um.
+   The one-shot is now placed by function, each timer's units, capacitor
+   and reader side by side, and each PMOS stands over the NMOS that shares
+   its gate and drain. Its nets carry 3 to 25 fF (fire 41 fF, the filtered
+   bias line 48 fF) and the ramps 11 to 13 fF on 30 to 43 fF of MIM. The
+   short delays are gate delays on 13 and 26 fF MOS loads. The extracted
+   core gives pulses of 142, 197 and 271 ns, ISO to RST of 8.1 to 10.5 ns,
+   RST fall to ISO fall of 8.2 to 13.3 ns and ISO open for 158 to 295 ns.
+   The schematic's pulse is about a quarter shorter than the extracted one,
+   as the ramp's wiring adds about a fifth to its capacitance. The comparator
+   bench's re-fire figure had been the gap from the second pulse to the
+   first ramp's pulse. It now reads the first two pulses, and prints none
+   where pulse and hold-off exceed the step's 0.5 us (ss_cold, extracted).

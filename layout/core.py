@@ -70,7 +70,38 @@ ORDER = {
             "comparator.XM20/0/1",
         ],
     },
-    "oneshot": {"nmos": [], "pmos": []},
+    # The one-shot runs from its start gate, next to the decision net, through
+    # the bias line filter, the pulse and boost timers and the boost driver to
+    # the spike, non-overlap and reset drivers, with the hold-off timer last.
+    # Each timer's capacitor stands between its units and its reader.
+    "oneshot": {
+        "nmos": [
+            "oneshot.XM4/0/1", "oneshot.XM3/0/1", "oneshot.XM8/0/1",
+            "oneshot.XM1/0/1", "oneshot.XM2/0/1", "oneshot.XM10/0/1", "oneshot.XC1/0/1", "oneshot.XM11/0/1",
+            "oneshot.XM14/0/1", "oneshot.XM16/0/1", "oneshot.XM19/0/1", "oneshot.XM18/0/1", "oneshot.XM23/0/1",
+            "oneshot.XM25/0/1", "oneshot.XM26/0/1", "oneshot.XC2/0/1", "oneshot.XM27/0/1", "oneshot.XM30/0/1",
+            "oneshot.XM64/0/1", "oneshot.XM63/0/1", "oneshot.XM67/0/1", "oneshot.XM68/0/1", "oneshot.XM71/0/1",
+            "oneshot.XM70/0/1", "oneshot.XM75/0/1",
+            "oneshot.XM77/0/1", "oneshot.XM79/0/1",
+            "oneshot.XM33/0/1", "oneshot.XM32/0/1", "oneshot.XM36/0/1", "oneshot.XM37/0/1",
+            "oneshot.XM40/0/1", "oneshot.XM39/0/1", "oneshot.XM44/0/1", "oneshot.XM46/0/1", "oneshot.XM48/0/1",
+            "oneshot.XM49/0/1", "oneshot.XM52/0/1", "oneshot.XM53/0/1", "oneshot.XM55/0/1",
+            "oneshot.XM59/0/1", "oneshot.XM58/0/1", "oneshot.XC3/0/1", "oneshot.XM60/0/1",
+        ],
+        "pmos": [
+            "oneshot.XM5/0/1", "oneshot.XM7/0/1", "oneshot.XM6/0/1",
+            "oneshot.XM9/0/1", "oneshot.XM12/0/1", "oneshot.XM13/0/1", "oneshot.XM15/0/1", "oneshot.XM17/0/1",
+            "oneshot.XM20/0/1", "oneshot.XM21/0/1", "oneshot.XM22/0/1",
+            "oneshot.XM24/0/1", "oneshot.XM28/0/1", "oneshot.XM29/0/1", "oneshot.XM31/0/1",
+            "oneshot.XM66/0/1", "oneshot.XM65/0/1", "oneshot.XM69/0/1", "oneshot.XM72/0/1", "oneshot.XM73/0/1",
+            "oneshot.XM74/0/1", "oneshot.XM76/0/1",
+            "oneshot.XM78/0/1", "oneshot.XM80/0/1",
+            "oneshot.XM35/0/1", "oneshot.XM34/0/1", "oneshot.XM38/0/1",
+            "oneshot.XM41/0/1", "oneshot.XM42/0/1", "oneshot.XM43/0/1", "oneshot.XM45/0/1", "oneshot.XM47/0/1",
+            "oneshot.XM50/0/1", "oneshot.XM51/0/1", "oneshot.XM54/0/1", "oneshot.XM56/0/1",
+            "oneshot.XM57/0/1", "oneshot.XM61/0/1", "oneshot.XM62/0/1",
+        ],
+    },
 }
 
 # ------------------------------------------------------------------------------
@@ -414,11 +445,14 @@ def place_row(drawing, x, devices, riser_layer, anchors=None):
     PMOS stands over its partners."""
     height = 0.0
     for device in devices:
+        device["place"] = x
         if anchors:
-            places = sorted(place for net in device["nets"] if net not in ("VDD", "VSS")
-                            for place in anchors.get(net, []))
+            places = anchors.get(device["name"]) or sorted(
+                place for net in device["nets"] if net not in ("VDD", "VSS")
+                for place in anchors.get(net, []))
             if places:
                 x = max(x, places[len(places) // 2] - GATE_COLUMN)
+                device["place"] = x
         if device["model"] == "cap_cmim":
             x, tall = place_cap(drawing, x, device)
         else:
@@ -478,6 +512,27 @@ def chain(devices, first):
         if left:
             current = max(left, key=lambda device: len(signal(device) & recent))
     return order
+
+
+def partners(nmos, pmos):
+    """Slot of the NMOS that each PMOS pairs with, keyed by the PMOS name.
+
+    A PMOS pairs with the NMOS sharing its gate and drain, else with one
+    driving the same node, else with one sharing its gate, so each gate of the
+    one-shot stands as a column and its nets stay short in the channel.
+    """
+    places = {}
+    for device in pmos:
+        drain, gate = device["nets"][0], device["nets"][1]
+        node = gate if drain == "VDD" else drain
+        scored = [(3 if other["nets"][1] == gate and other["nets"][0] == drain else
+                   2 if other["nets"][0] == node else
+                   1 if other["nets"][1] == gate else 0, -index, other)
+                  for index, other in enumerate(nmos) if "nets" in other]
+        score, _, best = max(scored, key=lambda item: item[:2])
+        if score:
+            places[device["name"]] = [best["place"] + GATE_COLUMN]
+    return places
 
 
 def draw_core(root):
@@ -541,6 +596,7 @@ def draw_core(root):
     anchors = {}
     for x_riser, _, net, layer in drawing.risers:
         anchors.setdefault(net, []).append(x_riser)
+    anchors.update(partners(rows["oneshot"]["nmos"], rows["oneshot"]["pmos"]))
     plan = Drawing("plan")
     tallest = {}
     for block in ("comparator", "oneshot"):
