@@ -11,7 +11,10 @@ the specification's ranges allow, by ``make crossings``. The configuration
 ``crossings/crossings.toml`` holds the corners below. The bias, the OTA and
 the bank are schematics with estimated wire loads. The comparator bench runs
 on the extracted core, and the one-shot bench on the one-shot's schematic
-alone. The figures come from one run at commit 1618224.
+alone. The start-up, loop and reset figures come from one run at commit
+1618224, and the comparator and one-shot figures from one run at commit
+a1d6cc1, after the one-shot was rebuilt without a latch; the start-up, loop
+and reset benches hold no part of the one-shot.
 
 1 Corners
 =========
@@ -104,43 +107,45 @@ one-shot's RST pulse as the comparator bench reads it on the extracted core.
      - -0.08 / -0.83
      - 1.83 / -5.74
    * - comparator delay, extracted (ns)
-     - 13.5
-     - 10.6
-     - 11.2
-     - 11.1
+     - 13.8
+     - 10.8
+     - 11.4
+     - 11.3
      - 12.0
    * - trip on a slow / fast ramp (mV)
-     - 0.29 / 6.94
-     - 0.50 / 5.99
-     - -0.32 / 5.52
-     - 0.62 / 6.49
-     - 0.06 / 6.20
+     - 0.30 / 7.04
+     - 0.51 / 6.00
+     - -0.31 / 5.60
+     - 0.62 / 6.55
+     - 0.07 / 6.20
    * - core supply at rest / boosted (uA)
      - 0.31 / 4.91
-     - 0.24 / 3.55
-     - 0.48 / 5.44
+     - 0.25 / 3.62
+     - 0.47 / 5.47
      - 0.30 / 4.02
-     - 0.45 / 4.89
+     - 0.47 / 5.05
    * - RST pulse, extracted core (ns)
-     - 388
-     - 453
-     - 260
-     - 410
-     - 379
-   * - one-shot bench, schematic
-     - stopped at 6.92 us
-     - pulse 185 ns, boost 60 ns, re-fire 390 ns
-     - stopped at 6.52 us
-     - stopped at 6.88 us
-     - pulse 167 ns, boost 67 ns, re-fire 349 ns
+     - 207
+     - 186
+     - 136
+     - 203
+     - 188
+   * - one-shot bench, schematic: pulse / boost / re-fire (ns)
+     - 154 / 62 / 299
+     - 141 / 55 / 273
+     - 100 / 40 / 199
+     - 146 / 60 / 285
+     - 146 / 57 / 283
 
 3 Findings
 ==========
 
-The bias, the OTA's loops and the comparator hold at every crossing. The
-reset residue misses 1.5 mV in range H at ff_cold_high and ff_wcs, where OUT
-has not reached VREF when BOOST falls (Design Failure Notes 2.13), and in
-range L at ff_wcs (1.83 mV). The one-shot bench stops with "timestep too
-small" at three crossings (Design Failure Notes 4.6), and on the extracted
-core the one-shot's pulse runs 260 to 453 ns against at most about 270 ns.
-These cases stay on the pending list under the rows they touch.
+The bias, the OTA's loops and the comparator hold at every crossing, and
+the comparator's delay on the extracted core is at most 13.8 ns (ss_hot_low)
+against 15 ns. The reset residue misses 1.5 mV in range H at ff_cold_high
+and ff_wcs, where OUT has not reached VREF when BOOST falls (Design Failure
+Notes 2.13), and in range L at ff_wcs (1.83 mV); these figures are from the
+reset bench, which drives the CTIA from sources, and stay on the pending list
+under the residue rows. The one-shot without a latch completes its bench at
+every crossing, where the earlier one stopped at three (Design Failure Notes
+4.6), and its pulse on the extracted core runs 136 to 207 ns.

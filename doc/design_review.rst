@@ -187,8 +187,11 @@ table are from that run, on the schematic.
        decks of seconds: each falls where a node of a few fF inside the
        one-shot jumps within one step, which ngspice's charge tolerance of
        10 fC does not see. The one-shot's timers now run on MIM capacitors
-       and the end of RST no longer carries the boost, but the pixel still
-       stops in most transfer runs (Design Failure Notes 4.1 and 4.6).
+       and the end of RST no longer carries the boost, and the one-shot now
+       holds no latch, but the pixel still stops in most transfer runs. The
+       one-shot alone stops in 12 of 16 runs on the kit's PSP103 devices
+       and in none on ngspice's BSIM4 stand-ins (``tests/cases/stops``);
+       the cause is not yet located (Design Failure Notes 4.1 and 4.6).
      - every bench completing at every corner without a truncation-error
        option
    * - RV-2

@@ -338,9 +338,25 @@ while it was designed, and are not part of CI.
    iterate with no predicted start, so every retry at a smaller step begins
    from the failed iterate and the step falls to its floor (the last step
    of each stop is the maximum step times 1.25e-12, after 14 cuts of 100
-   iterations). No deck proves this yet. These are the third and later
-   attempts on this fault; the transfer, supply, offset, reverse and
-   ss_cold pixel rows stay pending with their best figures.
+   iterations). No deck proves this yet.
+
+   The decks in ``tests/cases/stops`` run the one-shot's netlist alone on an
+   ideal NB, its trigger a sine squared by two inverters, at sixteen
+   trigger frequencies (``tests/cases/stops/run.sh``, not run by CI). On the
+   kit's PSP103 devices, 12 of 16 runs stopped at a 250 ns maximum step (at
+   most 26,674 timepoints a run) and 8 of 16 at 50 ns (25,566). The same
+   netlist on ngspice's built-in BSIM4, generic devices with a 0.4 V
+   threshold under the kit's names and NB moved to 0.465 V for the same
+   0.2 uA unit, stopped in none of 16 at 250 ns (at most 32,828 timepoints)
+   and gave a pulse of 164 ns against 150 ns on PSP103. The inverters and a
+   15 fF load alone stopped in none on PSP103. Taking parts out of the
+   one-shot on PSP103 gave 4 of 16 without the hold-off timer, one of 16 with
+   the pulse timer and the non-overlap delay alone, and none with the pulse
+   timer alone. So the stops follow the number of switching events in a long
+   step and the device model, not one node of the cell. These are the third
+   and later attempts on this fault; the transfer, supply, offset and reverse
+   rows stay pending with their best figures. The pixel bench now completes
+   at every corner.
 
 4.2 Timestep too small while the one-shot fires again
    The first offset bench held the comparator input above VTH for 10 us, so
