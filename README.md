@@ -197,5 +197,5 @@ read_slang, KLayout with its Python module, and the IHP SG13G2 kit under
 | `model/` | measurement code used by the benches' post scripts, and the plot |
 | `signoff/` | sign-off configurations, the copied limits and the pending list |
 | `crossings/` | configuration of the corner crossings, run outside CI |
-| `tests/` | tests of the measurement code, and planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement code, planted faults in `tests/faults/`, and in `tests/cases/stops/` the decks that reproduce the one-shot's "timestep too small" stops alone (run by hand, not by CI) |
 | `doc/` | design review table, design failure notes, crossing results, plots |
