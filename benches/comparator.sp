@@ -47,14 +47,14 @@ Xcore     vdd_core 0 inp inn spike rst rstb iso isob boost nb  core
 * Loads
 * ------------------------------------------------------------------------------
 * eight reset switches with the range switches, the isolation switch, two
-* OTA gates and the counter's 31 clock pins
+* OTA gates and the counter's 16 clock pins
 
 Crst      rst    0  30f
 Crstb     rstb   0  30f
 Ciso      iso    0  10f
 Cisob     isob   0  10f
 Cboost    boost  0  5f
-Cspike    spike  0  86f
+Cspike    spike  0  44f
 
 .control
 set num_threads=1

@@ -24,8 +24,8 @@ Isensor   iin      0        pwl(0 0 3u 0 3.001u 50n)
 Csensor   iin      0        5p
 .ic       v(iin)=0.35
 Xpix      vdd 0 iin vref vth range spike pixel
-* counter clock pins, 86 fF in the kit's Liberty
-Cspike    spike    0        86f
+* counter clock pins, 16 of 2.77 fF in the kit's Liberty
+Cspike    spike    0        44f
 
 * ------------------------------------------------------------------------------
 * Frame clock and counter

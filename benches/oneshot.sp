@@ -43,7 +43,7 @@ Crstb     rstb   0  10f
 Ciso      iso    0  5f
 Cisob     isob   0  6f
 Cboost    boost  0  40f
-Cspike    spike  0  89f
+Cspike    spike  0  47f
 
 .control
 set num_threads=1

@@ -24,8 +24,8 @@ Rrange    range_src range   1k
 Isensor   iin      0        pwl(0 90n 70u 90n 70.001u 720n)
 Csensor   iin      0        5p
 Xpix      vdd 0 iin vref vth range spike pixel
-* counter clock pins, 86 fF in the kit's Liberty
-Cspike    spike    0        86f
+* counter clock pins, 16 of 2.77 fF in the kit's Liberty
+Cspike    spike    0        44f
 
 * ------------------------------------------------------------------------------
 * Frame clock and counter

@@ -15,7 +15,7 @@ supply power in range H at full scale, counter as standard cells
 * ------------------------------------------------------------------------------
 * The counter's 2,000 transistors would be solved at every timepoint of the
 * pixel, which takes over half an hour. The pixel runs first with SPIKE loaded
-* by the counter's clock pins (31 pins, 86 fF in the kit's Liberty), and the
+* by the counter's clock pins (16 pins of 2.77 fF in the kit's Liberty), and the
 * counter then runs alone on a SPIKE of the same period and width. Both draw
 * from the same supply, so their powers add.
 
@@ -35,7 +35,7 @@ Isensor   iin      0        pwl(0 0 3u 0 3.001u 800n)
 Csensor   iin      0        5p
 .ic       v(iin)=0.35
 Xpix      vdd 0 iin vref vth range spike pixel
-Cspike    spike    0        86f
+Cspike    spike    0        44f
 
 * ------------------------------------------------------------------------------
 * Part 2, the counter

@@ -33,8 +33,8 @@ Csensor   iin      0        5p
 .ic       v(iin)=0.35
 Xpix      vdd 0 iin vref vth range spike pixel
 
-* counter clock pins, 86 fF in the kit's Liberty
-Cspike    spike    0        86f
+* counter clock pins, 16 of 2.77 fF in the kit's Liberty
+Cspike    spike    0        44f
 
 .control
 set num_threads=1

@@ -8,19 +8,22 @@
 * First stage
 * ------------------------------------------------------------------------------
 
-* tail, six units on PB
-XMtail    tail         PB       VDD          VDD   sg13_lv_pmos w=12u l=2u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+* Tail, four units on PB. With six, and the fold sinks and loads that follow
+* the tail, the OTA drew 6.2 uA at rest and the pixel 14.4 uW against 13 uW.
+* Four keep the reset crossover near 13 MHz at tt, but slow the reset loop's
+* slewing after BOOST falls (Design Failure Notes 2.13).
+XMtail    tail         PB       VDD          VDD   sg13_lv_pmos w=8u l=2u ng=4 as=1.92p ad=1.52p ps=12.6u pd=9.52u
 
 * input pair in its own well, 8 um2 a device for offset and flicker
 XMinp     fold_stage   INP      tail         tail  sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 XMinn     fold_mirror  INN      tail         tail  sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 
-* Fold sinks in strong inversion on their own gate line, nine units each, so
+* Fold sinks in strong inversion on their own gate line, six units each, so
 * each cascode carries twice an input device's current. A sink's share of
-* the offset goes as the root of its current over its length, so 1/30 um
-* fingers keep it below that of the earlier six units on 1/20 um.
-XMsinkm   fold_mirror  sink_gate VSS         VSS   sg13_lv_nmos w=3u l=30u ng=3 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-XMsinks   fold_stage   sink_gate VSS         VSS   sg13_lv_nmos w=3u l=30u ng=3 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+* the offset goes as the root of its current over its length, so 1/45 um
+* fingers hold it where nine units on 1/30 um had it.
+XMsinkm   fold_mirror  sink_gate VSS         VSS   sg13_lv_nmos w=3u l=45u ng=3 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XMsinks   fold_stage   sink_gate VSS         VSS   sg13_lv_nmos w=3u l=45u ng=3 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 
 * nmos cascodes
 XMcasnm   mirror       fold_gate fold_mirror VSS   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -30,9 +33,10 @@ XMcasns   stage        fold_gate fold_stage  VSS   sg13_lv_nmos w=4u l=2u as=1.3
 XMcaspm   mirror       PC       load_mirror  VDD   sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMcasps   stage        PC       load_stage   VDD   sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* Mirror loads at six units. The 40 kohm in each source halves their gm, so
-* the doubled current adds no offset or noise. The drop of 40 to 60 mV leaves
-* the loads 0.11 V at ss_cold, still four thermal voltages.
+* Mirror loads at four units. The 40 kohm in each source halves their gm, so
+* the doubled current adds no offset or noise. Their drop, about 32 mV at
+* tt, is two thirds of what six units took, so the loads keep the 0.11 V,
+* four thermal voltages, that they had at ss_cold.
 XMloadm   load_mirror  mirror   degen_mirror VDD   sg13_lv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 XMloads   load_stage   mirror   degen_stage  VDD   sg13_lv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 XRdm      VDD          degen_mirror VSS     rppd w=0.5u l=19.2u b=3
@@ -41,8 +45,8 @@ XRds      VDD          degen_stage  VSS     rppd w=0.5u l=19.2u b=3
 * ------------------------------------------------------------------------------
 * Fold sink and cascode gates
 * ------------------------------------------------------------------------------
-* One unit from PB runs through a cascode diode over a three-finger series copy
-* of the sinks, which sets the sinks at one ninth of their current. The fold
+* One unit from PB runs through a cascode diode over a two-finger series copy
+* of the sinks, which sets the sinks at one sixth of their current. The fold
 * nodes then sit near the sinks' own gate voltage, above their saturation
 * voltage at every corner, where NC would leave them in triode.
 
@@ -51,9 +55,8 @@ XMfeed    fold_gate    PB       VDD          VDD   sg13_lv_pmos w=2u l=2u as=0.6
 * wide, so the fold nodes sit about 80 mV below the sink gate
 XMcasd    fold_gate    fold_gate sink_gate   VSS   sg13_lv_nmos w=12u l=2u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 
-XMsinkd1  sink_gate    sink_gate sink_tap1   VSS   sg13_lv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsinkd2  sink_tap1    sink_gate sink_tap2   VSS   sg13_lv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsinkd3  sink_tap2    sink_gate VSS         VSS   sg13_lv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsinkd1  sink_gate    sink_gate sink_tap1   VSS   sg13_lv_nmos w=1u l=45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsinkd2  sink_tap1    sink_gate VSS         VSS   sg13_lv_nmos w=1u l=45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * The feed couples VDD into the cascode gate through its drain junction, and
 * the fold nodes follow that gate. Without the 0.5 pF it carried 7% of the

@@ -171,6 +171,34 @@ while it was designed, and are not part of CI.
    8 mV dip at the edge, because the unit switches' bottom half of the
    charge went uncompensated onto OUT.
 
+   With the OTA's tail cut from six units to four (2.15) the reset bench
+   gives 0.65 and -3.00 mV (range L and H) at tt, 0.05 and 0.07 mV at
+   ss_cold, and 3.36 and -0.64 mV at ff_hot. The summing node's waveform
+   in range H at ff_hot shows the cause, which was present with six units
+   too: when BOOST falls, the 25-unit output boost sink turns off at once,
+   OUT jumps by 50 to 90 mV, and the loop then rings at about 25 MHz,
+   losing about half its amplitude each half cycle, for the 80 ns left
+   before RST opens. The summing node swings by up to 50 mV in that ring,
+   beyond the pair's linear range, so the first stage slews at its tail
+   current over Cc, and four units slew a third slower than six. Each
+   residue is the phase of that ring where RST opens, and so it moves from
+   corner to corner. Two attempts did not damp it. A 0.5 pF capacitor on
+   each of PC and NC held those lines, which the boost's edges had kicked by
+   87 and 55 mV, within 15 mV, and the ring stayed. A slow release of the
+   output boost sink, its switch's gate discharged through a 0.15 um wide
+   NMOS of 10, 20 or 40 um, delayed the jump and moved the ring's phase:
+   range H at ff_hot read -2.8, 4.1 and 14.3 mV. A third attempt released
+   the first stage's boost (tail, fold sinks and load bypass) 20 to 30 ns
+   after the output sink's, from a node discharged by four NB units. The
+   boosted stage took the jump from the output sink within 20 ns, but its
+   own release then started the same ring, and the residues read -1.32 and
+   0.15 mV at tt, -0.34 and -5.04 mV at ss_cold, and -6.61 and -9.39 mV at
+   ff_hot. None of the three was kept. The ring's downward half is limited
+   by the output sink's 2.4 uA at rest on about 0.9 pF, about 2.7 mV/ns,
+   where a 40 mV ring at 25 MHz needs 6 mV/ns, so the remedy lies in the
+   output stage's pull-down during the pulse's last part, which is not
+   built; the residue rows stay pending with the reset bench's figures.
+
 2.14 Clamp diode coupled the supply ripple into the packet
    The first clamp on IIN was a 12 x 12 um p+ to n-well diode, sized for a
    0.69 V drop at 100 nA and -20 C. Its 90 fF between IIN and VDD put 4.6 fC
@@ -180,7 +208,7 @@ while it was designed, and are not part of CI.
    0.48 to 0.60 V above VDD at 100 nA over the corners, couples well under
    1 fF, and leaks 8 pA at ff_hot with its 8 um channel.
 
-2.15 Supply power over its limit (open)
+2.15 Supply power over its limit
    The power bench gives 18.1 uW at tt (17.05 uW for the pixel and
    1.04 uW for the counter) against 13 uW, up from 9.76 uW in the first
    cut. The OTA carries about twelve more units since its reset loop was
@@ -195,6 +223,26 @@ while it was designed, and are not part of CI.
    draws 0.80 uA, the OTA 4.34 uA against its 3.0 uA share and the core
    0.26 uA; the comparator's boost, about 3 to 4 uA on average against its
    1.6 uA share, is the largest dynamic part.
+
+   A deck with one supply source a block, on the schematic core at tt in
+   the power bench's conditions, gave 0.81 uA for the bias, 6.35 uA for the
+   OTA (sensor current taken out), 2.54 uA for the comparator and 0.64 uA
+   for the one-shot. The OTA rested at 6.2 uA: six tail units, twelve load
+   units that the nine-unit fold sinks draw, and twelve output sink units.
+   Two changes bring the power bench to 12.23 uW at tt with the extracted
+   core (11.72 uW for the pixel, 0.51 uW for the counter, period
+   1.046 us). The counter holds only its 16-bit Gray value and increments it
+   through its decoded binary, so SPIKE clocks 16 flip-flops in place of
+   32, which halved the counter's power; SPIKE's load in the benches fell
+   from 86 to 44 fF. The OTA's first stage went from six tail units to
+   four, with its fold sinks from nine units to six (1/45 um fingers, so
+   each cascode still carries twice an input device's current) and its
+   loads from six to four. The reset phase margin rose from 64.0 to
+   67.7 deg at ff_hot, the white input noise from 82 to 100 nV/rtHz and the
+   ramp lag at tt from 19.4 to 27.7 ns in range L (loop and reset benches,
+   schematic). The output sink kept its twelve units: nine saved another
+   0.7 uW, but the reset bench then left range H 10.6 mV off VREF at
+   ff_hot.
 
 3 Comparator and one-shot
 =========================

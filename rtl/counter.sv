@@ -19,19 +19,25 @@ module counter #(
   // Spike domain
   // ---------------------------------------------------------------------------
 
-  logic [GRAY_BITS-1:0] spike_binary;
+  // Only the Gray value is held, so SPIKE clocks sixteen flip-flops and not
+  // thirty-two: the clock pins are most of the counter's power at 1 MHz.
+  // The next value is the Gray code of the decoded value plus one.
+
   logic [GRAY_BITS-1:0] spike_gray;
+  logic [GRAY_BITS-1:0] spike_binary;
   logic [GRAY_BITS-1:0] spike_binary_next;
+
+  for (genvar bit_index = 0; bit_index < GRAY_BITS; bit_index++) begin : spike_decode
+    assign spike_binary[bit_index] = ^(spike_gray >> bit_index);
+  end
 
   assign spike_binary_next = spike_binary + 1'b1;
 
   always_ff @(posedge spike or negedge rst_n) begin
     if (!rst_n) begin
-      spike_binary <= '0;
-      spike_gray   <= '0;
+      spike_gray <= '0;
     end else begin
-      spike_binary <= spike_binary_next;
-      spike_gray   <= spike_binary_next ^ (spike_binary_next >> 1);
+      spike_gray <= spike_binary_next ^ (spike_binary_next >> 1);
     end
   end
 
