@@ -104,6 +104,14 @@ while it was designed, and are not part of CI.
    About 0.19% is present at every ripple phase at tt, so part of the shift
    is rectified, not coupled.
 
+   In the sign-off run of commit 2495d1b, on the extracted core with the
+   OTA's first stage on four tail units, the range-L shift read 0.502% at
+   tt and 0.175% at ff_hot, the range-H shift 0.065% and 0.069%, and OUT
+   carried 8.92 and 9.71 mVpp in range L. The 85.7 mVpp of an earlier run
+   is not seen again. The range-L shift at tt was 0.272% with six tail
+   units; whether the lower first-stage current or the run-to-run spread of
+   a ten-period mean makes the difference has not been separated.
+
 2.9 Reset loop rang with the boost off
    In reset with BOOST low, the state in which RST opens, the loop had a pole
    pair near 22 MHz: -2.5 deg in range H at tt, 3.9 deg at ss_bcs and
@@ -493,6 +501,14 @@ while it was designed, and are not part of CI.
    of one core, about 650,000 timepoints, so it is now held to 60 minutes,
    which keeps CI near an hour on 8 cores, and its row stays pending. The
    README lists each bench's figure against its budget.
+
+   In the sign-off run of commit 2495d1b the frame bench finished in
+   40 minutes of one core with 674,563 timepoints and a count of 485, and
+   the whole ``.ci/run`` took 44 minutes on 8 cores. The pixel bench took
+   168,092, 155,776 and 179,452 timepoints at tt, ss_cold and ff_hot
+   (budget 50,000) and the supply bench 226,047 to 239,641 (budget
+   120,000). No bench was brought within its budget, and no run on 2 cores
+   was made, so CI's 120-minute limit there is not shown to hold.
 
 4.11 Planted start-up fault without a value
    The start-up bench quit with an error where the core had not started, so

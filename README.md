@@ -49,93 +49,99 @@ The blocks are listed below, one SPICE subcircuit a file in `cells/`.
 
 ## 2 Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this
-commit, which runs `signoff run` whole on `signoff/core.toml` and
-`signoff/pixel.toml`. The corners are the specification's: tt (1.2 V, 27 C),
-ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs
-passives). The bias, the OTA and the bank are schematics with the kit's
-junction areas and estimated wire loads, and the core is its extracted
-netlist (capacitance only) in every bench that holds it. The source column
-says which. "No value" marks a corner where ngspice stopped with "timestep
-too small" in one of the bench's runs, which voids the bench there (Design
-Failure Notes 4.1). Every row that is not met is on the pending list with its
-reason. Power and frame_count are specified at tt only.
+The figures below come from one run of `.ci/run` on a clean clone of commit
+2495d1b ("Power within its limit"), which runs `signoff run` whole on
+`signoff/core.toml` and `signoff/pixel.toml`. The corners are the
+specification's: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives)
+and ff_hot (ff, 1.32 V, 85 C, bcs passives). The bias, the OTA and the bank
+are schematics with the kit's junction areas and estimated wire loads, and
+the core is its extracted netlist (capacitance only) in every bench that
+holds it. The source column says which. "No value" marks a corner where
+ngspice stopped with "timestep too small" in one of the bench's runs, which
+voids the bench there (Design Failure Notes 4.1). Every row that is not met
+is on the pending list with its reason. Power and frame_count are specified
+at tt only.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|
 | linearity_l (% FS) | at most 1 | no value | no value | no value | pixel, extracted core | pending |
 | linearity_h (% FS) | at most 1 | no value | no value | no value | pixel, extracted core | pending |
 | fs_ratio | 7.76 to 8.24 | no value | no value | no value | pixel, extracted core | pending |
-| comparator_delay (ns), pixel | at most 15 | 11.55 | 12.14 | 10.86 | extracted core | met |
-| comparator_delay (ns), core alone | at most 15 | 11.55 | 12.14 | 10.86 | extracted core | met |
-| supply_shift_l (%) | at most 0.2 | 0.272 | no value | no value | pixel, extracted core | pending |
-| supply_shift_h (%) | at most 0.2 | 0.045 | no value | no value | pixel, extracted core | pending |
+| comparator_delay (ns), pixel | at most 15 | 11.79 | 12.40 | 10.94 | extracted core | met |
+| comparator_delay (ns), core alone | at most 15 | 11.79 | 12.40 | 10.94 | extracted core | met |
+| supply_shift_l (%) | at most 0.2 | 0.502 | no value | 0.175 | pixel, extracted core | pending |
+| supply_shift_h (%) | at most 0.2 | 0.065 | no value | 0.069 | pixel, extracted core | pending |
 | swing_error (mV, sigma of 30) | at most 4 | no value | | | pixel, extracted core | pending |
-| power (uW) | at most 13 | 18.09 | | | pixel, extracted core, counter cells | pending |
-| frame_count | 450 to 550 | no value | | | pixel, extracted core | pending |
-| miscount (counts) | 0 | 0 | no value | 0 | pixel, extracted core | pending |
-| phase_margin_l (deg) | at least 60 | 90.0 | 91.6 | 89.6 | schematic | met |
-| phase_margin_h (deg) | at least 60 | 84.6 | 89.0 | 82.1 | schematic | met |
-| phase_margin_reset (deg) | at least 60 | 68.5 | 68.2 | 64.0 | schematic | met |
+| power (uW) | at most 13 | 12.23 | | | pixel, extracted core, counter cells | met |
+| frame_count | 450 to 550 | 485 | | | pixel, extracted core | met |
+| miscount (counts) | 0 | 0 | 0 | 0 | pixel, extracted core | met |
+| phase_margin_l (deg) | at least 60 | 90.1 | 91.4 | 89.7 | schematic | met |
+| phase_margin_h (deg) | at least 60 | 86.7 | 90.2 | 84.2 | schematic | met |
+| phase_margin_reset (deg) | at least 60 | 72.6 | 72.7 | 67.7 | schematic | met |
 | startup_time (us) | at most 20 | 2.29 | 2.69 | 1.95 | schematic | met |
 | startup_slow | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic | met |
-| ripple_out_l (mVpp, own row) | at most 8 | 85.7 | no value | no value | pixel, extracted core | pending |
+| ripple_out_l (mVpp, own row) | at most 8 | 8.92 | no value | 9.71 | pixel, extracted core | pending |
 | reset_residue_l (mV, own row) | -1.5 to 1.5 | no value | no value | no value | pixel, extracted core | pending |
 | reset_residue_h (mV, own row) | -1.5 to 1.5 | no value | no value | no value | pixel, extracted core | pending |
-| reverse_clamp (mV, own row) | at most 700 | no value | no value | no value | pixel, extracted core | pending |
-| reverse_recovery (us, own row) | at most 90 | no value | no value | no value | pixel, extracted core | pending |
+| reverse_clamp (mV, own row) | at most 700 | no value | no value | 462 | pixel, extracted core | pending |
+| reverse_recovery (us, own row) | at most 90 | no value | no value | 72.8 | pixel, extracted core | pending |
 | noise, model_agreement | | not built | | | | pending |
 | logic_failures, logic_reset, flow rows | | not built | | | | pending |
 
-The frame bench is held to 60 minutes. In an earlier run of the same circuits
-with a 110-minute limit it had not finished after 61 minutes of one core,
-about 650,000 timepoints. The 30 offset samples complete but for two that
-stopped. The other 28 give a swing-error sigma of 2.02 mV, with the OTA at
-1.66 mV and the comparator at 1.16 mV. The power is 17.05 uW for the pixel and 1.04 uW for the counter.
-The reverse bench stopped at every corner, at tt and ff_hot after its
-measures had run, which read IIN 542 and 462 mV above VDD and a recovery of
-71 and 73 us. The ripple figure on OUT has not been checked against the
-waveforms.
+The core's own configuration passed whole (SIGNOFF PASS: DRC, LVS,
+extraction, the comparator delay at every corner and its planted fault).
+In the pixel's run
+the planted start-up fault was caught. The transfer bench stopped in 6, 7
+and 5 of its ten runs at tt, ss_cold and ff_hot, the supply bench in one of
+its 18 runs at ss_cold, and the reverse bench at tt and ss_cold; at tt it
+stopped after its measures, which read IIN 541 mV above VDD and a recovery
+of 71.3 us. Of the 30 offset samples, sample 26 stopped; the other 29 give a
+swing-error sigma of 1.88 mV, with the OTA at 1.63 mV and the comparator at
+1.76 mV, read from the samples' logs. The power is 11.72 uW for the pixel
+and 0.51 uW for the counter. The frame bench finished in 40 minutes of one
+core.
 
 The benches also print figures that have no row. The reset bench, which
 drives the CTIA through its reset sequence from PWL sources, is not run by
 `signoff run`, because no row reads it, and its figures below come from
-`signoff sim signoff/pixel.toml reset` at each corner on this commit.
+`signoff sim signoff/pixel.toml reset` at each corner on the same circuits.
+The others come from the run above.
 
 | Recorded figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| DC gain of the OTA (dB) | 107.8 | 108.1 | 97.5 |
-| OTA input noise at 1 kHz, estimate from .noise (nV/rtHz) | 432 | 403 | 464 |
-| OTA white input noise, estimate from .noise (nV/rtHz) | 78.5 | 75.7 | 82.0 |
-| leakage into the summing node (pA) | -5.9 | -0.9 | -61.8 |
-| comparator trip on a 10 mV/us ramp, from VTH (mV) | 0.41 | 0.62 | 0.08 |
-| comparator trip on a 0.4 V/us ramp, from VTH (mV) | 6.45 | 6.85 | 5.77 |
-| core supply at rest, one-shot idle (uA) | 0.26 | 0.26 | 0.50 |
-| core supply with the input 100 mV below VTH (uA) | 4.26 | 3.38 | 5.78 |
-| RST pulse on the extracted core (ns) | 420 | 546 | 293 |
-| summing-node residue before RST opens, range L / H, reset bench (mV) | 0.21 / -0.76 | -0.18 / -0.79 | 1.32 / 2.13 |
+| DC gain of the OTA (dB) | 110.2 | 110.9 | 97.9 |
+| OTA input noise at 1 kHz, estimate from .noise (nV/rtHz) | 455 | 428 | 487 |
+| OTA white input noise, estimate from .noise (nV/rtHz) | 95.3 | 92.1 | 99.8 |
+| leakage into the summing node (pA) | -5.6 | -0.8 | -61.1 |
+| comparator trip on a 10 mV/us ramp, from VTH (mV) | 0.41 | 0.62 | 0.10 |
+| comparator trip on a 0.4 V/us ramp, from VTH (mV) | 6.52 | 6.95 | 5.80 |
+| core supply at rest, one-shot idle (uA) | 0.26 | 0.25 | 0.52 |
+| core supply with the input 100 mV below VTH (uA) | 4.27 | 3.38 | 5.93 |
+| RST pulse on the extracted core (ns) | 197 | 270 | 142 |
+| summing-node residue before RST opens, range L / H, reset bench (mV) | 0.65 / -3.00 | 0.05 / 0.07 | 3.36 / -0.64 |
 | bias start-up time (us) | 2.29 | 2.69 | 1.95 |
 
 Each bench prints its transient timepoints, accepted and rejected, read from
-ngspice's `rusage`. The table gives the largest run at each corner against
-the simulation budget. A bench whose runs stopped spent fewer timepoints
+ngspice's `rusage`. The table gives the sum over each corner's runs against
+the simulation budget, and a sample's figure for the offset bench. A bench whose runs stopped spent fewer timepoints
 than it would have.
 
 | Bench | Budget a corner | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| transfer | 40,000 | 63,532 (8 of 10 runs stopped) | 67,990 (6 stopped) | 87,241 (6 stopped) |
-| supply | 120,000 | 303,288 | 237,008 (2 stopped) | 342,897 (1 stopped) |
-| pixel | 50,000 | 246,965 | 139,748 (stopped) | 304,498 |
-| frame | 170,000 | did not finish in 60 minutes | | |
-| offset | 3,000 a sample | 2,875 at most | | |
-| power | 10,000 | 10,122 | | |
-| comparator | 10,000 | 6,705 | 5,840 | 7,668 |
+| transfer | 40,000 | 55,959 (6 of 10 runs stopped) | 40,553 (7 stopped) | 60,307 (5 stopped) |
+| supply | 120,000 | 226,047 | 239,641 (1 of 18 runs stopped) | 237,534 |
+| pixel | 50,000 | 168,092 | 155,776 | 179,452 |
+| frame | 170,000 | 674,563 | | |
+| offset | 3,000 a sample | 1,814 at most | | |
+| power | 10,000 | 6,886 | | |
+| comparator | 10,000 | 5,679 | 5,419 | 5,902 |
 | startup | 10,000 | 4,112 | 4,112 | 4,095 |
-| reverse | | 7,227 (stopped) | 1,421 (stopped) | 12,888 (stopped) |
+| reverse | | 10,910 (stopped) | 2,592 (stopped) | 17,236 |
 
-The whole `.ci/run` took @CIMIN@ minutes on 8 cores. A steady-state spike
-now costs 700 to 900 timepoints, three times the budget's 250, so a 2-core
-machine would need more than CI's 120 minutes (Design Failure Notes 4.10).
+The whole `.ci/run` took 44 minutes on 8 cores. A steady-state spike
+still costs several times the budget's 250 timepoints, so the supply,
+pixel and frame benches are over their budgets, and a 2-core machine is not
+shown to finish within CI's 120 minutes (Design Failure Notes 4.10).
 
 ## 3 Layout of the core
 
