@@ -108,9 +108,10 @@ while it was designed, and are not part of CI.
    OTA's first stage on four tail units, the range-L shift read 0.502% at
    tt and 0.175% at ff_hot, the range-H shift 0.065% and 0.069%, and OUT
    carried 8.92 and 9.71 mVpp in range L. The 85.7 mVpp of an earlier run
-   is not seen again. The range-L shift at tt was 0.272% with six tail
-   units; whether the lower first-stage current or the run-to-run spread of
-   a ten-period mean makes the difference has not been separated.
+   is not seen again. The same bench at tt with the OTA of six tail units
+   put back, everything else as in that commit (``signoff sim``), read
+   0.370%, 0.047% and 8.79 mVpp, so the lower first-stage current costs
+   about 0.13% of range-L shift; the row is missed with either OTA.
 
 2.9 Reset loop rang with the boost off
    In reset with BOOST low, the state in which RST opens, the loop had a pole

@@ -99,7 +99,9 @@ of 71.3 us. Of the 30 offset samples, sample 26 stopped; the other 29 give a
 swing-error sigma of 1.88 mV, with the OTA at 1.63 mV and the comparator at
 1.76 mV, read from the samples' logs. The power is 11.72 uW for the pixel
 and 0.51 uW for the counter. The frame bench finished in 40 minutes of one
-core.
+core. The OTA's first stage on four tail units, which brought the power
+within its limit, raised the range-L supply shift at tt: the supply bench
+alone (`signoff sim`) with the six-unit OTA put back read 0.370%.
 
 The benches also print figures that have no row. The reset bench, which
 drives the CTIA through its reset sequence from PWL sources, is not run by
