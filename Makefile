@@ -61,7 +61,7 @@ FRAME_RUN := build/signoff/pixel.sim.frame/spec/frame/tt
 pixel: rtl layout
 	$(SIGNOFF) sim $(CONFIG) pixel --corner tt
 	$(PYTHON) -m model.plot_frame $(PIXEL_RUN)/pixel_ramp.txt build/pixel_ramp.png \
-	    --start 40e-6 --title "Range L at 90 nA after power-up, tt (pixel bench)"
+	    --start 25e-6 --title "Range L at 90 nA after power-up, tt (pixel bench)"
 
 frame: rtl layout
 	$(SIGNOFF) sim $(CONFIG) frame --corner tt
