@@ -15,6 +15,12 @@ module counter #(
     output logic                  ovf
 );
 
+  function automatic logic [GRAY_BITS-1:0] gray_to_binary(input logic [GRAY_BITS-1:0] gray);
+    for (int bit_index = 0; bit_index < GRAY_BITS; bit_index++) begin
+      gray_to_binary[bit_index] = ^(gray >> bit_index);
+    end
+  endfunction
+
   // ---------------------------------------------------------------------------
   // Spike domain
   // ---------------------------------------------------------------------------
@@ -27,10 +33,7 @@ module counter #(
   logic [GRAY_BITS-1:0] spike_binary;
   logic [GRAY_BITS-1:0] spike_binary_next;
 
-  for (genvar bit_index = 0; bit_index < GRAY_BITS; bit_index++) begin : spike_decode
-    assign spike_binary[bit_index] = ^(spike_gray >> bit_index);
-  end
-
+  assign spike_binary      = gray_to_binary(spike_gray);
   assign spike_binary_next = spike_binary + 1'b1;
 
   always_ff @(posedge spike or negedge rst_n) begin
@@ -55,11 +58,8 @@ module counter #(
   logic [GRAY_BITS-1:0] previous_binary;
   logic [GRAY_BITS-1:0] difference;
 
-  for (genvar bit_index = 0; bit_index < GRAY_BITS; bit_index++) begin : gray_decode
-    assign captured_binary[bit_index] = ^(captured_gray >> bit_index);
-  end
-
-  assign difference = captured_binary - previous_binary;
+  assign captured_binary = gray_to_binary(captured_gray);
+  assign difference      = captured_binary - previous_binary;
 
   always_ff @(posedge frame or negedge rst_n) begin
     if (!rst_n) begin
