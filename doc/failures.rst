@@ -415,6 +415,22 @@ while it was designed, and are not part of CI.
    rows stay pending with their best figures. The pixel bench now completes
    at every corner.
 
+   The pixel bench completes because ngspice lowers the truncation-error
+   tolerance from its default of 7 to 1 in any circuit that holds an XSPICE
+   device (ngspice's own rule, which ``set xtrtol`` overrides), and the
+   pixel and frame benches hold the counter in d_cosim behind an adc_bridge.
+   The transfer, supply, offset and reverse benches hold no XSPICE device
+   and run at 7. The pixel bench at ss_cold, cut to 32 us, stopped at
+   8.1 us without the counter and its bridges, and ran through with an
+   adc_bridge on SPIKE alone. At tt the same decks took 456 accepted
+   timepoints a steady-state spike without the bridge and 842 with it. So
+   the benches that complete do so at the tolerance that an earlier
+   attempt (``trtol=1``, above) found to run every case, and they pay its
+   cost. A reltol of 1e-3 in place of 1e-4 did not end the stops either:
+   the transfer bench at tt stopped in 8 of 10 runs and the supply bench in
+   3 of 18 (``signoff sim`` with the option changed in a scratch copy of the
+   configuration).
+
 4.2 Timestep too small while the one-shot fires again
    The first offset bench held the comparator input above VTH for 10 us, so
    the one-shot fired again every 136 ns, and 24 of 30 samples stopped with
@@ -510,6 +526,22 @@ while it was designed, and are not part of CI.
    (budget 50,000) and the supply bench 226,047 to 239,641 (budget
    120,000). No bench was brought within its budget, and no run on 2 cores
    was made, so CI's 120-minute limit there is not shown to hold.
+
+   Three attempts on the cost followed. First, a reltol of 1e-3 halved the
+   power bench's timepoints at tt (3,167 against 6,886) and moved its
+   period by 0.16% and its power by 0.1 uW, but brought more stops (note
+   4.1), so it was not kept. Second, the timepoints of a steady-state spike
+   were counted by their place in the period, on the pixel bench at tt
+   without the counter: about 106 fall where RST and BOOST rise, 57 where
+   BOOST falls, 100 where RST opens and ISO closes and 47 in the comparator's
+   last 50 ns before the decision, 456 in all, of which 169 are steps under
+   100 ps. The reset's logic edges, not the ramps, set the cost, and the
+   counter's adc_bridge nearly doubles it (note 4.1). Third, the pixel bench
+   now counts frames of 10 us in place of 20 us, with the same power-up,
+   three frames in each range and the range change at 40 us. At tt it took
+   96,240 timepoints against 168,092 and about 10 minutes of one core, with
+   a miscount of 0. It is still about twice its budget, and the supply and
+   frame benches remain far over theirs.
 
 4.11 Planted start-up fault without a value
    The start-up bench quit with an error where the core had not started, so
