@@ -208,6 +208,44 @@ while it was designed, and are not part of CI.
    output stage's pull-down during the pulse's last part, which is not
    built; the residue rows stay pending with the reset bench's figures.
 
+   The ring is not a matter of slewing alone. With BOOST low and RST
+   closed the loop crosses over near 7 MHz, but Cc working into the fold
+   cascode puts a pole pair near 30 MHz, and the gain margin there was 6.0
+   to 6.7 dB in range H (the loop bench's settle cases, read from its loop
+   gain). A small charge step on the summing node rang at 30 MHz in the
+   same way. The OTA now holds part of its boost until RST opens. Four of
+   each fold sink's twelve boost units and six of the output sink's
+   twenty-five are switched by RSTB through an inverter in the OTA, in
+   place of BOOST, so the boosted currents are as before. Once BOOST falls
+   the cascodes carry twice their rest current and the output sink 18
+   units, the margin is 12.1 to 14.9 dB in range H, and the ring decays
+   within about one cycle. The reset bench (schematic) gives 0.61 and
+   -1.03 mV (range L and H) at tt, 0.04 and -0.82 mV at ss_cold, and 1.28
+   and -1.26 mV at ff_hot. Two nanoseconds before the reading the summing
+   node is within 0.41 mV of VREF at every corner, and the OTA's offset
+   with the hold on is 0.20 to 0.38 mV. The rest of each figure, 0.7 to
+   1.4 mV in range H and up to 0.9 mV in range L, is the reset switches'
+   charge in the first tenth of the RST edge. The margin is thin at
+   ff_hot. With RST opening 15 ns earlier there, range L reads 1.60 mV,
+   and 30 ns earlier, 50 ns after BOOST falls, range H reads -2.57 mV. The
+   loop bench (schematic) gives pm_reset_deg 72.5, 72.7 and 67.7 deg at
+   tt, ss_cold and ff_hot, within 0.07 deg of before, and 75.2, 75.1 and
+   73.5 deg in the settle cases, against 79.8, 82.0 and 74.5 deg. The range
+   margins, the DC gain (110.2 dB at tt) and the noise (95.3 nV/rtHz white
+   at tt) are unchanged. The power bench at tt (extracted core) reads
+   12.72 uW, 12.21 uW for the pixel, against 12.23 uW. The pixel bench at
+   ss_cold (extracted core) counts every spike of its six frames.
+
+   Three variants were not kept. Holding output sink units alone left the
+   ring in place. With twelve of the twenty-five held, range H read
+   -2.99 mV at ff_hot, and with all twenty-five, -1.66 mV. Six held units
+   a fold sink left the degenerated loads 62 mV at ss_cold, and the residue
+   read -4.09 and -5.23 mV there. Hold switches driven from RST directly
+   read up to 1.3 mV nearer zero, but only because their gates slowed the
+   bench's RST edge and so moved the reading. The figures of this
+   paragraph and of the timing shifts above come from the reset bench's
+   netlist run one range at a time.
+
 2.14 Clamp diode coupled the supply ripple into the packet
    The first clamp on IIN was a 12 x 12 um p+ to n-well diode, sized for a
    0.69 V drop at 100 nA and -20 C. Its 90 fF between IIN and VDD put 4.6 fC
