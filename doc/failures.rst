@@ -227,7 +227,9 @@ while it was designed, and are not part of CI.
    1.4 mV in range H and up to 0.9 mV in range L, is the reset switches'
    charge in the first tenth of the RST edge. The margin is thin at
    ff_hot. With RST opening 15 ns earlier there, range L reads 1.60 mV,
-   and 30 ns earlier, 50 ns after BOOST falls, range H reads -2.57 mV. The
+   and 30 ns earlier, 50 ns after BOOST falls, range H reads -2.57 mV. On
+   the extracted core the one-shot lets BOOST fall 76 ns before RST at
+   ff_hot (comparator bench), 3 ns less than the reset bench allows. The
    loop bench (schematic) gives pm_reset_deg 72.5, 72.7 and 67.7 deg at
    tt, ss_cold and ff_hot, within 0.07 deg of before, and 75.2, 75.1 and
    73.5 deg in the settle cases, against 79.8, 82.0 and 74.5 deg. The range
