@@ -30,14 +30,14 @@ Cspike    spike    0        44f
 * ------------------------------------------------------------------------------
 * Frame clock and counter
 * ------------------------------------------------------------------------------
-* FRAME rises at 0.05, 0.1, 1.1 and 1.15 ms. The frame from 0.1 to 1.1 ms is
-* reported after the edge at 1.15 ms.
+* FRAME rises at 15, 20, 1020 and 1025 us. The frame from 20 to 1020 us is
+* reported after the edge at 1025 us.
 
-Vframe    frame    0        pwl(0 0 50u 0 50.001u {vdd} 60u {vdd} 60.001u 0
-+                                100u 0 100.001u {vdd} 110u {vdd} 110.001u 0
-+                                1100u 0 1100.001u {vdd} 1110u {vdd} 1110.001u 0
-+                                1150u 0 1150.001u {vdd} 1160u {vdd} 1160.001u 0)
-Vresetn   reset_n  0        pwl(0 0 20u 0 20.001u {vdd})
+Vframe    frame    0        pwl(0 0 15u 0 15.001u {vdd} 17u {vdd} 17.001u 0
++                                20u 0 20.001u {vdd} 22u {vdd} 22.001u 0
++                                1020u 0 1020.001u {vdd} 1022u {vdd} 1022.001u 0
++                                1025u 0 1025.001u {vdd} 1027u {vdd} 1027.001u 0)
+Vresetn   reset_n  0        pwl(0 0 10u 0 10.001u {vdd})
 
 Abridge   [reset_n frame spike] [d_reset_n d_frame d_spike] to_digital
 * one threshold, so an edge never passes through the unknown state, which
@@ -51,20 +51,20 @@ Adac      [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d_ovf] [a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 o
 .control
 set num_threads=1
 save v(spike) v(xpix.out) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(a7) v(a8) v(a9) v(ovf)
-tran 5n 1155u 0 50n
+tran 5n 1027u 0 50n
 rusage tranpoints traniter
 
-meas tran b0 find v(a0) at=1152u
-meas tran b1 find v(a1) at=1152u
-meas tran b2 find v(a2) at=1152u
-meas tran b3 find v(a3) at=1152u
-meas tran b4 find v(a4) at=1152u
-meas tran b5 find v(a5) at=1152u
-meas tran b6 find v(a6) at=1152u
-meas tran b7 find v(a7) at=1152u
-meas tran b8 find v(a8) at=1152u
-meas tran b9 find v(a9) at=1152u
-meas tran overflow find v(ovf) at=1152u
+meas tran b0 find v(a0) at=1026.5u
+meas tran b1 find v(a1) at=1026.5u
+meas tran b2 find v(a2) at=1026.5u
+meas tran b3 find v(a3) at=1026.5u
+meas tran b4 find v(a4) at=1026.5u
+meas tran b5 find v(a5) at=1026.5u
+meas tran b6 find v(a6) at=1026.5u
+meas tran b7 find v(a7) at=1026.5u
+meas tran b8 find v(a8) at=1026.5u
+meas tran b9 find v(a9) at=1026.5u
+meas tran overflow find v(ovf) at=1026.5u
 
 let count = b0 + 2*b1 + 4*b2 + 8*b3 + 16*b4 + 32*b5 + 64*b6 + 128*b7 + 256*b8 + 512*b9
 echo "count = $&count"
