@@ -17,8 +17,13 @@ spike period under a square-wave ripple on the supply
 * every part of the ripple. The ripple starts once VDD is up, because each of
 * its edges costs timepoints.
 
+* A pulse source sits at its first level before its delay, so the square wave
+* alone held VDD 25 mV low through power-up, and every ripple run then started
+* from another state than the clean run. Vstart cancels that level until the
+* ripple's first edge.
 Vdd       vdd_dc   0        pwl(0 0 1u {vdd})
-Vripple   vdd      vdd_dc   pulse({-ripple/2} {ripple/2} {1.5u+phase} 1n 1n 49n 100n)
+Vstart    vdd_mid  vdd_dc   pulse({ripple/2} 0 {1.5u+phase} 1n 1n 1 2)
+Vripple   vdd      vdd_mid  pulse({-ripple/2} {ripple/2} {1.5u+phase} 1n 1n 49n 100n)
 
 * ------------------------------------------------------------------------------
 * References, sensor and pixel
@@ -32,6 +37,10 @@ Vrange    range_src 0       dc {vdd*rangesel}
 Rrange    range_src range   1k
 
 * The sensor node starts at VREF and its current comes on once the bias is up.
+* The node then settles from VREF to the level the summing node keeps during
+* the ramp, over five periods at tt and eight at ss_cold, and the periods are
+* short while it does. Each run lasts 26 us, so the last ten periods follow
+* that settling at every corner.
 Isensor   iin      0        pwl(0 0 {sensor_on} 0 {sensor_on+1n} {isense})
 Csensor   iin      0        5p
 .ic       v(iin)=0.35
@@ -56,7 +65,7 @@ foreach rangesel 0 1
   * clean run
   alterparam ripple = 0
   reset
-  tran 2n 17u 0 25n
+  tran 2n 26u 0 25n
   rusage tranpoints traniter
   wrdata supply_{$name}_clean.txt v(spike) v(xpix.out)
 
@@ -67,7 +76,7 @@ foreach rangesel 0 1
     set value = "$&delay"
     alterparam phase = {$value}
     reset
-    tran 2n 17u 0 25n
+    tran 2n 26u 0 25n
     rusage tranpoints traniter
     wrdata supply_{$name}_phase{$step}.txt v(spike) v(xpix.out)
   end
