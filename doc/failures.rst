@@ -113,6 +113,99 @@ while it was designed, and are not part of CI.
    0.370%, 0.047% and 8.79 mVpp, so the lower first-stage current costs
    about 0.13% of range-L shift; the row is missed with either OTA.
 
+   Most of the 0.502% at tt came from the bench, not from the ripple. A
+   pulse source sits at its first level until its delay, so every ripple
+   run powered up at 1.175 V and fired one spike at 1.07 us that the clean
+   run did not. Its first spike after the sensor came on then fell 0.32 us
+   later. The sensor node settles from VREF to the level the summing node
+   keeps during the ramp over about five periods at tt, and the periods are
+   short while it does. The last ten periods of a 17 us run began inside
+   that settling, where the ripple runs were further on (919, 1017 and
+   1053 ns for the first three periods, against 857, 977 and 1039 ns). A
+   scratch copy of the bench (extracted core, tt, range L) gave +0.275 to
+   +0.502% over the eight phases, as the sign-off run did, and this is the
+   part present at every phase. With the ripple held at zero until its
+   first edge the phases gave -0.450 to +0.078%, still inside the settling,
+   and over the last ten periods of a 26 us run -0.041 to -0.057%. Settled,
+   the spikes lock to the ripple, five periods to 53 ripple periods
+   (1060.0 ns against 1060.4 ns clean), so the ten-period mean hardly
+   depends on the phase. Over those periods the mean of INN during the ramp
+   rose by 0.015 to 0.021 mV and the packet fell by 0.04 to 0.06 fC, so
+   nothing of note is rectified on the summing node.
+
+   The supply bench now cancels the source's first level until the ripple
+   starts, and each run lasts 26 us, because the sensor node takes eight
+   periods to settle at ss_cold (629 to 1172 ns). On the extracted core it
+   reads 0.054% in range L and 0.071% in range H at tt, and 0.276% and
+   0.040% at ff_hot, with 9.27 and 9.26 mVpp on OUT in range L. At ff_hot
+   the range-L train is pulled towards two periods in 19 ripple periods and
+   slips by one ripple period every nine or ten periods (the periods of
+   about 969 ns). A window of ten periods without a slip reads 951.7 ns
+   against 954.3 ns clean, and one with a slip reads near the clean period,
+   so the shift there is coupled through the trip, not rectified, and
+   supply_shift_l and ripple_out_l stay missed.
+
+   The OUT ripple comes from the OTA's own loop. A scratch deck of bias,
+   ota, capbank and the comparator's schematic at their operating points
+   at tt, with an ac source on VDD, gives the transfers below in dB. PB, PC
+   and the stage node are given against VDD, and the comparator as referred
+   to its input. The reset rows hold RST and ISO high, with BOOST high where
+   named.
+
+   ====================== ===== ===== ===== ===== ===== ===== ===== ===== ==========
+   Case                   MHz   OUT   INN   NB    PB    NC    PC    stage comparator
+   ====================== ===== ===== ===== ===== ===== ===== ===== ===== ==========
+   range L, ramp          10    -26.7 -50.8 -37.1 -26.6 -27.6 -13.6 -34.9 -22.5
+   range L, ramp          30    -13.0 -33.6 -36.4 -25.9 -29.1 -14.8 -9.4  -25.8
+   range L, ramp          50    -18.3 -35.2 -38.6 -25.9 -31.5 -13.5 -11.6 -23.9
+   range H, ramp          10    -25.5 -35.3 -37.0 -26.6 -27.2 -13.7 -20.9 -22.5
+   range H, ramp          30    -27.9 -34.6 -37.6 -25.9 -33.7 -14.1 -14.6 -25.8
+   range L, reset, boost  10    -35.1 -34.9 -39.1 -27.7 -28.9 -13.9 -30.7 -22.4
+   range L, reset, boost  30    -23.2 -23.0 -39.9 -26.9 -39.7 -15.5 -21.3 -25.9
+   range L, reset         10    -27.5 -27.5 -37.2 -26.6 -28.5 -13.9 -27.5 -22.5
+   range L, reset         30    -9.1  -9.2  -37.7 -26.0 -28.9 -15.9 -8.2  -25.9
+   ====================== ===== ===== ===== ===== ===== ===== ===== ===== ==========
+
+   In range L, OUT/VDD peaks at 0.225 near 35 MHz, where the local loop of
+   Cc, the NMOS cascode, the stage node and XMout has its pole pair, so the
+   third and fifth harmonics of the square wave make most of the OUT
+   ripple. The same pair rings after BOOST falls (2.13) and stands at
+   -9.1 dB in reset with the boost off, while the 2 pF of range H damps it
+   during the ramp. INN follows OUT through the feedback factor. With the
+   OTA's supply pins split, XMout's source alone gives 0.276 on OUT at
+   30 MHz, because its gate does not follow VDD there, and the tail, the
+   loads and the bias lines largely cancel each other. Ideal bias lines
+   left OUT/VDD at 0.061 and 0.214 at 10 and 30 MHz (0.044 and 0.208 with
+   the bias cell), so PC, which follows only 79% of VDD, is not a path. The
+   comparator refers -22.5 dB of VDD to its input, which with the OUT
+   ripple sets the timing of each trip and so the lock.
+
+   Damping the pole pair at the stage node or at OUT moved the phase of the
+   reset ring and worsened the residues at ff_hot, so none of the changes
+   below was kept. The loop and reset benches (schematic) give the reset
+   margin and the residues in range L and H at tt, ss_cold and ff_hot,
+   against 72.6, 72.7 and 67.7 deg and 0.65/-3.00, 0.05/0.07 and
+   3.36/-0.64 mV without them.
+
+   ============================== ================ =====================================
+   Change                         Margin (deg)     Residues (mV)
+   ============================== ================ =====================================
+   21 fF from stage to VDD        69.9, 70.5, 64.3 -1.44/-1.30, 0.27/-1.64, 0.36/-10.86
+   11 fF from stage to VDD        71.2, 71.6, 66.0 -0.16/-3.80, 0.25/-1.11, 3.68/-6.34
+   152 fF from OUT to VSS         69.8, 70.4, 64.0 -1.44/2.10, -1.85/2.57, -7.02/-11.34
+   97 fF and 40 kohm, stage-VDD   63.4, 65.0, 57.2 -0.30/-3.03, -0.11/-1.12, 1.04/3.00
+   48 fF and 40 kohm, stage-VDD   67.0, 68.2, 61.0 0.61/0.05, -0.03/0.00, -4.46/-6.40
+   48 fF and 20 kohm, stage-VDD   66.7, 68.0, 60.5 0.86/0.84, -0.18/0.30, -5.95/-7.59
+   ============================== ================ =====================================
+
+   In the scratch copy of the bench at tt (26 us, ripple from zero) the
+   21 fF capacitor brought OUT to 7.42 mVpp with a shift of 0.133%, and the
+   48 fF and 40 kohm network to 8.22 mVpp with 0.162%. In the ac deck a
+   resistor of 1 to 30 kohm in series with Cc raised the peak to 0.227 to
+   0.331, a cascode of 8 or 16 um raised it to 0.248 or 0.297, and Cc of 12
+   or 10 um lowered it only to 0.214 or 0.203. The OUT ripple thus waits on
+   the same remedy as the reset ring of 2.13.
+
 2.9 Reset loop rang with the boost off
    In reset with BOOST low, the state in which RST opens, the loop had a pole
    pair near 22 MHz: -2.5 deg in range H at tt, 3.9 deg at ss_bcs and
