@@ -206,6 +206,14 @@ while it was designed, and are not part of CI.
    or 10 um lowered it only to 0.214 or 0.203. The OUT ripple thus waits on
    the same remedy as the reset ring of 2.13.
 
+   With the settling hold of 2.13 in place, about 21 fF of MIM from the
+   stage node to VDD no longer moved the residues out of their limit (reset
+   bench, schematic: 0.54/-1.05, -0.05/-0.95 and 0.97/-0.93 mV) and kept
+   the reset margin at 69.8, 70.5 and 64.3 deg. In the supply bench at
+   ff_hot (extracted core) it gave 0.280% in range L and 0.038% in range H,
+   with 8.89 mVpp on OUT, so neither row was met there, and at tt one of
+   its runs stopped with "timestep too small" at 5.0 us. It was not kept.
+
 2.9 Reset loop rang with the boost off
    In reset with BOOST low, the state in which RST opens, the loop had a pole
    pair near 22 MHz: -2.5 deg in range H at tt, 3.9 deg at ss_bcs and
