@@ -206,10 +206,11 @@ while it was designed, and are not part of CI.
    or 10 um lowered it only to 0.214 or 0.203. The OUT ripple thus waits on
    the same remedy as the reset ring of 2.13.
 
-   With the settling hold of 2.13 in place, about 21 fF of MIM from the
-   stage node to VDD no longer moved the residues out of their limit (reset
-   bench, schematic: 0.54/-1.05, -0.05/-0.95 and 0.97/-0.93 mV) and kept
-   the reset margin at 69.8, 70.5 and 64.3 deg. In the supply bench at
+   With the settling hold of 2.13 in place (since withdrawn), about 21 fF
+   of MIM from the stage node to VDD no longer moved the residues out of
+   their limit (reset bench, schematic: 0.54/-1.05, -0.05/-0.95 and
+   0.97/-0.93 mV) and kept the reset margin at 69.8, 70.5 and 64.3 deg.
+   In the supply bench at
    ff_hot (extracted core) it gave 0.280% in range L and 0.038% in range H,
    with 8.89 mVpp on OUT, so neither row was met there, and at tt one of
    its runs stopped with "timestep too small" at 5.0 us. It was not kept.
@@ -314,40 +315,37 @@ while it was designed, and are not part of CI.
    cascode puts a pole pair near 30 MHz, and the gain margin there was 6.0
    to 6.7 dB in range H (the loop bench's settle cases, read from its loop
    gain). A small charge step on the summing node rang at 30 MHz in the
-   same way. The OTA now holds part of its boost until RST opens. Four of
-   each fold sink's twelve boost units and six of the output sink's
-   twenty-five are switched by RSTB through an inverter in the OTA, in
-   place of BOOST, so the boosted currents are as before. Once BOOST falls
-   the cascodes carry twice their rest current and the output sink 18
-   units, the margin is 12.1 to 14.9 dB in range H, and the ring decays
-   within about one cycle. The reset bench (schematic) gives 0.61 and
+   same way. A fourth attempt held part of the boost until RST opened.
+   Four of each fold sink's twelve boost units (2 um channels on NB) and
+   six of the output sink's twenty-five were switched by RSTB through an
+   inverter in the OTA, in place of BOOST, so that once BOOST fell the
+   cascodes carried twice their rest current and the output sink 18 units.
+   The margin rose to 12.1 to 14.9 dB in range H and the ring decayed
+   within about one cycle. The reset bench (schematic) gave 0.61 and
    -1.03 mV (range L and H) at tt, 0.04 and -0.82 mV at ss_cold, and 1.28
-   and -1.26 mV at ff_hot. Two nanoseconds before the reading the summing
-   node is within 0.41 mV of VREF at every corner, and the OTA's offset
-   with the hold on is 0.20 to 0.38 mV. The rest of each figure, 0.7 to
-   1.4 mV in range H and up to 0.9 mV in range L, is the reset switches'
-   charge in the first tenth of the RST edge. The margin is thin at
-   ff_hot. With RST opening 15 ns earlier there, range L reads 1.60 mV,
-   and 30 ns earlier, 50 ns after BOOST falls, range H reads -2.57 mV. On
-   the extracted core the one-shot lets BOOST fall 76 ns before RST at
-   ff_hot (comparator bench), 3 ns less than the reset bench allows. The
-   loop bench (schematic) gives pm_reset_deg 72.5, 72.7 and 67.7 deg at
-   tt, ss_cold and ff_hot, within 0.07 deg of before, and 75.2, 75.1 and
-   73.5 deg in the settle cases, against 79.8, 82.0 and 74.5 deg. The range
-   margins, the DC gain (110.2 dB at tt) and the noise (95.3 nV/rtHz white
-   at tt) are unchanged. The power bench at tt (extracted core) reads
-   12.72 uW, 12.21 uW for the pixel, against 12.23 uW. The pixel bench at
-   ss_cold (extracted core) counts every spike of its six frames.
+   and -1.26 mV at ff_hot, all within their limit, with the reset margin
+   at 72.5, 72.7 and 67.7 deg. Opening RST 15 ns earlier at ff_hot gave
+   1.60 mV in range L, and the one-shot on the extracted core lets BOOST
+   fall 76 ns before RST there (comparator bench), 3 ns less than the reset
+   bench allows. The power bench at tt read 12.73 uW against 12.23 uW.
 
-   Three variants were not kept. Holding output sink units alone left the
-   ring in place. With twelve of the twenty-five held, range H read
+   The hold was not kept, because the held fold units set the OTA's offset
+   at the moment RST opens. In the sign-off run of commit 2926310 the
+   offset bench's 25 completed samples at tt (5 of 30 stopped with
+   "timestep too small") gave a swing-error sigma of 4.04 mV against the
+   limit of 4 mV, with the OTA at 4.29 mV, where the 29 samples of the
+   earlier run had 1.88 and 1.63 mV. Each held unit is a 4 x 2 um device
+   on NB that carries about the input device's current, so its mismatch
+   reaches the input nearly whole. Held units that share the fold sinks'
+   own 45 um gate line would keep the offset, but their gates would load
+   that slow line at each release, and they were not tried. Three other
+   variants were not kept either. Holding output sink units alone left the
+   ring in place: with twelve of the twenty-five held, range H read
    -2.99 mV at ff_hot, and with all twenty-five, -1.66 mV. Six held units
    a fold sink left the degenerated loads 62 mV at ss_cold, and the residue
    read -4.09 and -5.23 mV there. Hold switches driven from RST directly
    read up to 1.3 mV nearer zero, but only because their gates slowed the
-   bench's RST edge and so moved the reading. The figures of this
-   paragraph and of the timing shifts above come from the reset bench's
-   netlist run one range at a time.
+   bench's RST edge and so moved the reading.
 
 2.14 Clamp diode coupled the supply ripple into the packet
    The first clamp on IIN was a 12 x 12 um p+ to n-well diode, sized for a
