@@ -41,7 +41,7 @@ Rref      vref_source  vref         5k
 Vth       vth_source   0            0.75
 Rth       vth_source   vth          5k
 
-Xota      vdd 0 vref inn oa boost nb pb nc pc ota
+Xota      vdd 0 vref inn oa boost rstb nb pb nc pc ota
 Xbank     iin inn ob vref range rst rstb iso isob vdd 0 capbank
 XCwi      inn          0            cparasitic c=40f
 XCwo      ob           0            cparasitic c=10f
@@ -96,7 +96,7 @@ Lhold     hold         iin          1e9
 
 Xbiasg    vdd 0 nbg pbg ncg pcg bias
 Vrefg     vrefg        0            0.35
-Xotag     vdd 0 vrefg inng outg 0 nbg pbg ncg pcg ota
+Xotag     vdd 0 vrefg inng outg 0 vdd nbg pbg ncg pcg ota
 Vdcg      outg         dcg          0.2
 Ldcg      dcg          inng         1e9
 Cacg      inng         acg          1

@@ -4,7 +4,7 @@
 
 .subckt ctia VDD VSS IIN VREF OUT RANGE RST RSTB ISO ISOB BOOST NB PB NC PC
 
-Xota      VDD VSS VREF inn OUT BOOST NB PB NC PC ota
+Xota      VDD VSS VREF inn OUT BOOST RSTB NB PB NC PC ota
 Xbank     IIN inn OUT VREF RANGE RST RSTB ISO ISOB VDD VSS capbank
 
 * wire loads

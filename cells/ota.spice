@@ -2,7 +2,7 @@
 * ota.spice                     two-stage folded-cascode OTA with reset boost
 * ==============================================================================
 
-.subckt ota VDD VSS INP INN OUT BOOST NB PB NC PC
+.subckt ota VDD VSS INP INN OUT BOOST RSTB NB PB NC PC
 
 * ------------------------------------------------------------------------------
 * First stage
@@ -110,14 +110,52 @@ XMbypm    degen_mirror boostb   VDD          VDD   sg13_lv_pmos w=1u l=0.13u as=
 XMbyps    degen_stage  boostb   VDD          VDD   sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Each fold sink gains twelve units, more than half the tail boost, so the
-* cascodes and the mirror carry more current while the boost is on.
-XMbsinkm  fold_mirror  NB       sink_mirror  VSS   sg13_lv_nmos w=12u l=2u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
+* cascodes and the mirror carry more current while the boost is on. Eight
+* follow BOOST and four are held to the end of reset (below).
+XMbsinkm  fold_mirror  NB       sink_mirror  VSS   sg13_lv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 XMswm     sink_mirror  BOOST    VSS          VSS   sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMbsinks  fold_stage   NB       sink_stage   VSS   sg13_lv_nmos w=12u l=2u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
+XMbsinks  fold_stage   NB       sink_stage   VSS   sg13_lv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 XMsws     sink_stage   BOOST    VSS          VSS   sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* output sink boost, twenty-five units to pull OUT back to VREF
-XMbsinko  OUT          NB       sink_out     VSS   sg13_lv_nmos w=25u l=2u ng=25 as=4.9p ad=4.9p ps=35.8u pd=35.8u
+* Output sink boost, twenty-five units to pull OUT back to VREF, nineteen of
+* them on BOOST and six held to the end of reset (below).
+XMbsinko  OUT          NB       sink_out     VSS   sg13_lv_nmos w=19u l=2u ng=19 as=3.76p ad=3.76p ps=27.52u pd=27.52u
 XMswo     sink_out     BOOST    VSS          VSS   sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* ------------------------------------------------------------------------------
+* Settling hold
+* ------------------------------------------------------------------------------
+* These units stay on from the fall of BOOST until RST opens. On the rest
+* currents alone the reset loop had 6 dB of gain margin at ff_hot, from a
+* pole pair near 30 MHz where Cc works into the fold cascode, so the step
+* that BOOST leaves rang for the rest of the pulse. Four units more in each
+* fold sink double the cascodes' current, and with the six output units the
+* margin is at least 12 dB. The output units also take a quarter off the
+* jump of OUT as the boost sink turns off. Six units a fold sink left the
+* degenerated loads 62 mV at ss_cold, under four thermal voltages, and
+* moved the residue by 4 to 5 mV. The hold is released after the reset
+* switches open, so the jump of OUT that follows stays off the packet.
+
+* hold gate, from RSTB so that RST keeps its load
+XMinvhp   hold         RSTB     VDD          VDD   sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMinvhn   hold         RSTB     VSS          VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Each held fold unit is two 8-finger stacks in series, four units of
+* current on four times a unit's gate area. They set the OTA's offset at
+* the moment RST opens, and single 4 x 2 um units raised the swing error's
+* sigma from 1.9 to 4.0 mV. The fourfold area halves their share. Longer
+* stacks slowed the fold nodes and left 1.7 to 2.8 mV at ff_hot.
+XMhsm1    fold_mirror  NB       hold_mirror1 VSS   sg13_lv_nmos w=8u l=2u ng=8 as=1.53p ad=1.36p ps=13.4u pd=13.4u
+XMhsm2    hold_mirror1 NB       hold_mirror  VSS   sg13_lv_nmos w=8u l=2u ng=8 as=1.53p ad=1.36p ps=13.4u pd=13.4u
+XMhss1    fold_stage   NB       hold_stage1  VSS   sg13_lv_nmos w=8u l=2u ng=8 as=1.53p ad=1.36p ps=13.4u pd=13.4u
+XMhss2    hold_stage1  NB       hold_stage   VSS   sg13_lv_nmos w=8u l=2u ng=8 as=1.53p ad=1.36p ps=13.4u pd=13.4u
+
+* Switches as wide as the boost's, because the units run near weak inversion
+* and a few mV across a switch would cut their current.
+XMhswm    hold_mirror  hold     VSS          VSS   sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMhsws    hold_stage   hold     VSS          VSS   sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+XMhsinko  OUT          NB       hold_out     VSS   sg13_lv_nmos w=6u l=2u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMhswo    hold_out     hold     VSS          VSS   sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 .ends ota

@@ -216,12 +216,11 @@ table are from that run, on the schematic.
        last. RST lasts about 140 to 270 ns over the corners. The reset loop
        with the boost off rang at 22 MHz, which was mended at the OTA's fold
        cascodes (Design Failure Notes 2.9). The residues are read as RST
-       starts to fall (Design Failure Notes 2.13). After BOOST falls the
-       loop still rings near 30 MHz, and the reset bench's residues reach
-       3.4 mV. Holding part of the boost until RST opens damped the ring
-       but raised the swing error, and was withdrawn (Design Failure Notes
-       2.13). The rows have no value while the transfer bench stops
-       (RV-1).
+       starts to fall (Design Failure Notes 2.13). Part of the fold and
+       output sink boost is now held until RST opens, which damps a ring
+       near 30 MHz after BOOST falls, and the reset bench's residues are
+       within 1.5 mV at every corner (Design Failure Notes 2.13). The rows
+       have no value while the transfer bench stops (RV-1).
      - ``reset_residue_l``, ``reset_residue_h`` and ``fs_ratio`` at every
        corner
    * - RV-4

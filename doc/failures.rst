@@ -206,7 +206,7 @@ while it was designed, and are not part of CI.
    or 10 um lowered it only to 0.214 or 0.203. The OUT ripple thus waits on
    the same remedy as the reset ring of 2.13.
 
-   With the settling hold of 2.13 in place (since withdrawn), about 21 fF
+   With the first form of the settling hold of 2.13 in place, about 21 fF
    of MIM from the stage node to VDD no longer moved the residues out of
    their limit (reset bench, schematic: 0.54/-1.05, -0.05/-0.95 and
    0.97/-0.93 mV) and kept the reset margin at 69.8, 70.5 and 64.3 deg.
@@ -329,17 +329,27 @@ while it was designed, and are not part of CI.
    fall 76 ns before RST there (comparator bench), 3 ns less than the reset
    bench allows. The power bench at tt read 12.73 uW against 12.23 uW.
 
-   The hold was not kept, because the held fold units set the OTA's offset
-   at the moment RST opens. In the sign-off run of commit 2926310 the
-   offset bench's 25 completed samples at tt (5 of 30 stopped with
-   "timestep too small") gave a swing-error sigma of 4.04 mV against the
-   limit of 4 mV, with the OTA at 4.29 mV, where the 29 samples of the
-   earlier run had 1.88 and 1.63 mV. Each held unit is a 4 x 2 um device
-   on NB that carries about the input device's current, so its mismatch
-   reaches the input nearly whole. Held units that share the fold sinks'
-   own 45 um gate line would keep the offset, but their gates would load
-   that slow line at each release, and they were not tried. Three other
-   variants were not kept either. Holding output sink units alone left the
+   Its first form set the OTA's offset at the moment RST opens. In the
+   sign-off run of commit 2926310 the offset bench's 25 completed samples
+   at tt (5 of 30 stopped with "timestep too small") gave a swing-error
+   sigma of 4.04 mV against the limit of 4 mV, with the OTA at 4.29 mV,
+   where the 29 samples of the earlier run had 1.88 and 1.63 mV. Each held
+   fold unit was a 4 x 2 um device on NB carrying about an input device's
+   current, so its mismatch reached the input nearly whole. The held fold
+   units are now two stacks of eight 1 x 2 um fingers in series, the same
+   four units of current on four times the gate area. The reset bench
+   (schematic) then gives 0.60 and -1.08 mV at tt, 0.00 and -0.78 mV at
+   ss_cold, and 1.28 and -0.79 mV at ff_hot, and the offset bench at tt
+   (``signoff sim``, extracted core) a sigma of 3.26 mV over 28 of its 30
+   samples, two having stopped, with the OTA at 2.83 mV and the comparator
+   at 1.88 mV. Stacks of three by twelve and four by sixteen fingers, with
+   more area, slowed the fold nodes and read 1.73 and 2.73 mV in range L at
+   ff_hot. The loop bench gives reset margins of 72.8, 73.1 and 67.7 deg at
+   tt, ss_cold and ff_hot, and the power bench at tt 12.64 uW. Held units
+   that share the fold sinks' own 45 um
+   gate line would keep the offset lower, but their gates would load that
+   slow line at each release, and they were not tried. Three other
+   variants were not kept. Holding output sink units alone left the
    ring in place: with twelve of the twenty-five held, range H read
    -2.99 mV at ff_hot, and with all twenty-five, -1.66 mV. Six held units
    a fold sink left the degenerated loads 62 mV at ss_cold, and the residue
