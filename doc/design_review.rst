@@ -230,7 +230,12 @@ table are from that run, on the schematic.
      - The fold cascode gate, which carried 7% of VDD at 10 MHz, is decoupled
        (Design Failure Notes 2.11), and a 12 x 12 um clamp diode that would
        have coupled 4.6 fC a ripple edge was replaced by a PMOS clamp (2.14).
-       The range-L shift is still 0.27% at tt (2.8).
+       The supply bench now holds its ripple at zero until the first edge
+       and reads ten periods after the sensor node has settled. The
+       range-H shift is met at every corner, and the range-L shift, 0.27
+       to 0.43% over the corners, follows the lock of the spikes to the
+       ripple, with OUT carrying 8.6 to 12.5 mVpp from the OTA's local pole
+       pair near 35 MHz (2.8).
      - ``supply_shift_l``, ``supply_shift_h``, ``ripple_out_l``
    * - RV-5
      - The swing error's sigma was 5.3 mV over 29 samples against 4 mV, with
@@ -256,8 +261,8 @@ table are from that run, on the schematic.
      - minor
      - The main job runs the pixel bench with its plot. The whole frame stays
        a make target.
-     - the README's first command, about 20 minutes of one core at tt, more
-       than the few minutes planned
+     - the README's first command, about 7 minutes of one core at tt with
+       frames of 10 us, more than the few minutes planned
    * - RV-8
      - At ff_hot the range-L packet is 88.8 fC, so OVF sets from about 91% of
        full scale.

@@ -215,6 +215,18 @@ while it was designed, and are not part of CI.
    with 8.89 mVpp on OUT, so neither row was met there, and at tt one of
    its runs stopped with "timestep too small" at 5.0 us. It was not kept.
 
+   In the sign-off run of commit 847d3cb, with the corrected bench and the
+   settling hold of 2.13 in its final form, the range-L shift read 0.429%
+   at tt, 0.272% at ss_cold and 0.299% at ff_hot, and the range-H shift
+   0.070%, 0.070% and 0.050%, so supply_shift_h is met at every corner.
+   OUT carried 8.59, 12.47 and 9.97 mVpp in range L. Without the hold the
+   same bench had read 0.054% at tt, so the range-L figure at tt moves by
+   several tenths of a percent with the state of the reset, which points
+   to where the spike train locks to the ripple rather than to a fixed
+   coupling path. That lock, and
+   the OTA's pole pair near 35 MHz that makes the OUT ripple, are the open
+   causes.
+
 2.9 Reset loop rang with the boost off
    In reset with BOOST low, the state in which RST opens, the loop had a pole
    pair near 22 MHz: -2.5 deg in range H at tt, 3.9 deg at ss_bcs and
@@ -691,6 +703,17 @@ while it was designed, and are not part of CI.
    96,240 timepoints against 168,092 and about 10 minutes of one core, with
    a miscount of 0. It is still about twice its budget, and the supply and
    frame benches remain far over theirs.
+
+   In the sign-off run of commit 847d3cb the pixel bench took 101,367,
+   92,225 and 106,070 timepoints at tt, ss_cold and ff_hot, and the frame
+   bench, which now counts its frame from 20 us and reads it at 1025 us,
+   635,952 at tt with a count of 484. The supply bench's runs last 26 us
+   since its correction (2.8), so it took 374,734, 354,037 and 395,001
+   timepoints, about 28 minutes of one core a corner. Summed over every
+   ngspice run of that CI, from each run folder's file times, the benches
+   took 160 minutes of one core, so a 2-core machine needs at least
+   80 minutes, within CI's 120, though no such run was made. The whole
+   ``.ci/run`` took 44 minutes on 8 cores, set by the frame bench.
 
 4.11 Planted start-up fault without a value
    The start-up bench quit with an error where the core had not started, so

@@ -50,7 +50,7 @@ The blocks are listed below, one SPICE subcircuit a file in `cells/`.
 ## 2 Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-2495d1b ("Power within its limit"), which runs `signoff run` whole on
+847d3cb ("Settling hold back in the OTA"), which runs `signoff run` whole on
 `signoff/core.toml` and `signoff/pixel.toml`. The corners are the
 specification's: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives)
 and ff_hot (ff, 1.32 V, 85 C, bcs passives). The bias, the OTA and the bank
@@ -69,18 +69,18 @@ at tt only.
 | fs_ratio | 7.76 to 8.24 | no value | no value | no value | pixel, extracted core | pending |
 | comparator_delay (ns), pixel | at most 15 | 11.79 | 12.40 | 10.94 | extracted core | met |
 | comparator_delay (ns), core alone | at most 15 | 11.79 | 12.40 | 10.94 | extracted core | met |
-| supply_shift_l (%) | at most 0.2 | 0.502 | no value | 0.175 | pixel, extracted core | pending |
-| supply_shift_h (%) | at most 0.2 | 0.065 | no value | 0.069 | pixel, extracted core | pending |
+| supply_shift_l (%) | at most 0.2 | 0.429 | 0.272 | 0.299 | pixel, extracted core | pending |
+| supply_shift_h (%) | at most 0.2 | 0.070 | 0.070 | 0.050 | pixel, extracted core | met |
 | swing_error (mV, sigma of 30) | at most 4 | no value | | | pixel, extracted core | pending |
-| power (uW) | at most 13 | 12.23 | | | pixel, extracted core, counter cells | met |
-| frame_count | 450 to 550 | 485 | | | pixel, extracted core | met |
+| power (uW) | at most 13 | 12.64 | | | pixel, extracted core, counter cells | met |
+| frame_count | 450 to 550 | 484 | | | pixel, extracted core | met |
 | miscount (counts) | 0 | 0 | 0 | 0 | pixel, extracted core | met |
-| phase_margin_l (deg) | at least 60 | 90.1 | 91.4 | 89.7 | schematic | met |
-| phase_margin_h (deg) | at least 60 | 86.7 | 90.2 | 84.2 | schematic | met |
-| phase_margin_reset (deg) | at least 60 | 72.6 | 72.7 | 67.7 | schematic | met |
+| phase_margin_l (deg) | at least 60 | 90.1 | 91.3 | 89.7 | schematic | met |
+| phase_margin_h (deg) | at least 60 | 86.7 | 90.2 | 84.3 | schematic | met |
+| phase_margin_reset (deg) | at least 60 | 72.8 | 73.1 | 67.7 | schematic | met |
 | startup_time (us) | at most 20 | 2.29 | 2.69 | 1.95 | schematic | met |
 | startup_slow | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic | met |
-| ripple_out_l (mVpp, own row) | at most 8 | 8.92 | no value | 9.71 | pixel, extracted core | pending |
+| ripple_out_l (mVpp, own row) | at most 8 | 8.59 | 12.47 | 9.97 | pixel, extracted core | pending |
 | reset_residue_l (mV, own row) | -1.5 to 1.5 | no value | no value | no value | pixel, extracted core | pending |
 | reset_residue_h (mV, own row) | -1.5 to 1.5 | no value | no value | no value | pixel, extracted core | pending |
 | reverse_clamp (mV, own row) | at most 700 | no value | no value | 462 | pixel, extracted core | pending |
@@ -90,18 +90,18 @@ at tt only.
 
 The core's own configuration passed whole (SIGNOFF PASS: DRC, LVS,
 extraction, the comparator delay at every corner and its planted fault).
-In the pixel's run
-the planted start-up fault was caught. The transfer bench stopped in 6, 7
-and 5 of its ten runs at tt, ss_cold and ff_hot, the supply bench in one of
-its 18 runs at ss_cold, and the reverse bench at tt and ss_cold; at tt it
-stopped after its measures, which read IIN 541 mV above VDD and a recovery
-of 71.3 us. Of the 30 offset samples, sample 26 stopped; the other 29 give a
-swing-error sigma of 1.88 mV, with the OTA at 1.63 mV and the comparator at
-1.76 mV, read from the samples' logs. The power is 11.72 uW for the pixel
-and 0.51 uW for the counter. The frame bench finished in 40 minutes of one
-core. The OTA's first stage on four tail units, which brought the power
-within its limit, raised the range-L supply shift at tt: the supply bench
-alone (`signoff sim`) with the six-unit OTA put back read 0.370%.
+In the pixel's run the planted start-up fault was caught. The transfer bench
+stopped in 6, 8 and 6 of its ten runs at tt, ss_cold and ff_hot, and the
+reverse bench at every corner; at tt and ff_hot it stopped after its
+measures, which read IIN 541 and 462 mV above VDD and a recovery of 71.3 and
+72.8 us. Of the 30 offset samples, samples 9 and 16 stopped; the other 28
+give a swing-error sigma of 3.28 mV, with the OTA at 3.07 mV and the
+comparator at 1.87 mV, read from the samples' logs. The OTA's settling
+hold, which damps the reset loop's ring, raised that sigma from 1.88 mV
+and the power from 12.23 uW (Design Failure Notes 2.13). The power is
+12.13 uW for the pixel and 0.52 uW for the counter. The supply bench now
+holds its ripple at zero until the first edge and runs 26 us, so its ten
+periods follow the sensor node's settling (Design Failure Notes 2.8).
 
 The benches also print figures that have no row. The reset bench, which
 drives the CTIA through its reset sequence from PWL sources, is not run by
@@ -120,7 +120,7 @@ The others come from the run above.
 | core supply at rest, one-shot idle (uA) | 0.26 | 0.25 | 0.52 |
 | core supply with the input 100 mV below VTH (uA) | 4.27 | 3.38 | 5.93 |
 | RST pulse on the extracted core (ns) | 197 | 270 | 142 |
-| summing-node residue before RST opens, range L / H, reset bench (mV) | 0.65 / -3.00 | 0.05 / 0.07 | 3.36 / -0.64 |
+| summing-node residue before RST opens, range L / H, reset bench (mV) | 0.60 / -1.08 | 0.00 / -0.78 | 1.28 / -0.79 |
 | bias start-up time (us) | 2.29 | 2.69 | 1.95 |
 
 Each bench prints its transient timepoints, accepted and rejected, read from
@@ -130,20 +130,24 @@ than it would have.
 
 | Bench | Budget a corner | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| transfer | 40,000 | 55,959 (6 of 10 runs stopped) | 40,553 (7 stopped) | 60,307 (5 stopped) |
-| supply | 120,000 | 226,047 | 239,641 (1 of 18 runs stopped) | 237,534 |
-| pixel | 50,000 | 168,092 | 155,776 | 179,452 |
-| frame | 170,000 | 674,563 | | |
-| offset | 3,000 a sample | 1,814 at most | | |
-| power | 10,000 | 6,886 | | |
+| transfer | 40,000 | 61,927 (6 of 10 runs stopped) | 34,613 (8 stopped) | 50,227 (6 stopped) |
+| supply | 120,000 | 374,734 | 354,037 | 395,001 |
+| pixel | 50,000 | 101,367 | 92,225 | 106,070 |
+| frame | 170,000 | 635,952 | | |
+| offset | 3,000 a sample | 1,582 at most | | |
+| power | 10,000 | 7,108 | | |
 | comparator | 10,000 | 5,679 | 5,419 | 5,902 |
 | startup | 10,000 | 4,112 | 4,112 | 4,095 |
-| reverse | | 10,910 (stopped) | 2,592 (stopped) | 17,236 |
+| reverse | | 5,301 (stopped) | 1,246 (stopped) | 6,328 (stopped) |
 
-The whole `.ci/run` took 44 minutes on 8 cores. A steady-state spike
-still costs several times the budget's 250 timepoints, so the supply,
-pixel and frame benches are over their budgets, and a 2-core machine is not
-shown to finish within CI's 120 minutes (Design Failure Notes 4.10).
+The whole `.ci/run` took 44 minutes on 8 cores, set by the frame bench. The
+pixel bench now counts frames of 10 us and costs about 60% of what it did,
+and the supply bench's longer runs cost about 60% more. A steady-state
+spike still costs several times the budget's 250 timepoints, because
+ngspice lowers its truncation-error tolerance in every bench that holds
+the counter (Design Failure Notes 4.1 and 4.10). The benches' runs summed
+to 160 minutes of one core, so a 2-core machine needs at least 80 minutes,
+within CI's 120; no run on 2 cores was made.
 
 ## 3 Layout of the core
 
@@ -164,7 +168,7 @@ about 300 x 33 um. The picture below was made from the built GDS by
 The main job simulates the whole pixel at tt on the extracted core, powering
 up with the sensor on and counting short frames in both ranges, and plots the
 integrator ramp and the spikes to `build/pixel_ramp.png`. It takes about
-20 minutes of one core:
+7 minutes of one core:
 
     make pixel
 
