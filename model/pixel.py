@@ -1,0 +1,118 @@
+# ==============================================================================
+# pixel.py                          spike period and frame counts of the pixel
+# ==============================================================================
+"""Spike period of the pixel, T(I) = Q / I + td(I), and what follows from it.
+
+Each spike removes the charge Cint·ΔV_eff + q_inj from the integrator, where
+ΔV_eff is the swing from the level that OUT starts from after a reset to the
+comparator's trip point under the ramp. Charge integrated during the dead
+time td is removed with it. td holds the comparator's delay under the ramp,
+the one-shot's delay to ISO and the OTA's ramp tracking (1 + Cn/Cint)·Cc/gm1.
+Above full scale the period cannot fall below the one-shot's re-fire period.
+"""
+
+import json
+from dataclasses import asdict, dataclass, field
+
+import numpy as np
+
+from model import frames
+
+RANGES = ("l", "h")
+FULL_SCALE = {"l": 100e-9, "h": 800e-9}
+
+
+@dataclass
+class Parameters:
+    """Block figures of one corner, each from a block simulation."""
+
+    corner: str
+    cint: dict                      # F, each range, with what lies across it
+    swing: float                    # V, start level after reset to trip point
+    injection: dict                 # C, net charge a spike, each range
+    summing_node: float             # F, Cn
+    cc_over_gm1: float              # s, OTA ramp tracking
+    ramp_slopes: list               # V/s, where the comparator was measured
+    trip_shift: list                # V, trip point over VTH at those slopes
+    comparator_delay: list          # s, trip point to CMP at those slopes
+    oneshot_to_iso: float           # s, CMP to ISO open
+    refire_period: float            # s, pulse and hold-off, TRIG held high
+    extra: dict = field(default_factory=dict)
+
+    def save(self, path):
+        with open(path, "w") as handle:
+            json.dump(asdict(self), handle, indent=2, sort_keys=True)
+            handle.write("\n")
+
+    @classmethod
+    def load(cls, path):
+        with open(path) as handle:
+            return cls(**json.load(handle))
+
+
+# ------------------------------------------------------------------------------
+# Spike period
+# ------------------------------------------------------------------------------
+
+def _at_slope(parameters, values, slope):
+    """Linear in the ramp slope between the measured slopes, held outside."""
+    slopes = np.asarray(parameters.ramp_slopes, dtype=float)
+    order = np.argsort(slopes)
+    return float(np.interp(slope, slopes[order], np.asarray(values, dtype=float)[order]))
+
+
+def ramp_slope(current, parameters, range_name):
+    return current / parameters.cint[range_name]
+
+
+def packet(current, parameters, range_name):
+    """Charge removed by one spike, dead time excluded."""
+    cint = parameters.cint[range_name]
+    slope = ramp_slope(current, parameters, range_name)
+    swing = parameters.swing + _at_slope(parameters, parameters.trip_shift, slope)
+    return cint * swing + parameters.injection[range_name]
+
+
+def dead_time(current, parameters, range_name):
+    cint = parameters.cint[range_name]
+    slope = ramp_slope(current, parameters, range_name)
+    comparator = _at_slope(parameters, parameters.comparator_delay, slope)
+    tracking = (1.0 + parameters.summing_node / cint) * parameters.cc_over_gm1
+    return comparator + parameters.oneshot_to_iso + tracking
+
+
+def period(current, parameters, range_name):
+    """Spike period at a constant sensor current, in seconds."""
+    if current <= 0:
+        return np.inf
+    natural = packet(current, parameters, range_name) / current
+    natural += dead_time(current, parameters, range_name)
+    return max(natural, parameters.refire_period)
+
+
+# ------------------------------------------------------------------------------
+# Spike trains and frames
+# ------------------------------------------------------------------------------
+
+def spike_times(current, parameters, range_name, stop, start=0.0, charge=0.0):
+    """Spike times from start to stop at a constant current.
+
+    charge is what the integrator already holds at start, so a train can
+    continue across a frame edge with its residue.
+    """
+    spike_period = period(current, parameters, range_name)
+    if not np.isfinite(spike_period):
+        return np.empty(0)
+    held = min(max(charge, 0.0), packet(current, parameters, range_name))
+    first = start + spike_period - held / current
+    if first > stop:
+        return np.empty(0)
+    count = int(np.floor((stop - first) / spike_period)) + 1
+    return first + spike_period * np.arange(count)
+
+
+def frame_counts(current, parameters, range_name, frame_edges, charge=0.0):
+    """Count and overflow of each frame at a constant current."""
+    spikes = spike_times(current, parameters, range_name, frame_edges[-1],
+                         start=frame_edges[0], charge=charge)
+    return frames.frame_counts(spikes, frame_edges)
