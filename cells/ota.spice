@@ -11,8 +11,7 @@
 * Tail, four units on PB. With six, and the fold sinks and loads that follow
 * the tail, the OTA drew 6.2 uA at rest and the pixel 14.4 uW against 13 uW.
 * Four keep the reset crossover near 13 MHz at tt, but slow the reset loop's
-* slewing after BOOST falls and raise the range-L supply shift at tt from
-* 0.37 to 0.50% (Design Failure Notes 2.8 and 2.13).
+* slewing after BOOST falls (Design Failure Notes 2.13).
 XMtail    tail         PB       VDD          VDD   sg13_lv_pmos w=8u l=2u ng=4 as=1.92p ad=1.52p ps=12.6u pd=9.52u
 
 * input pair in its own well, 8 um2 a device for offset and flicker
