@@ -815,3 +815,34 @@ while it was designed, and are not part of CI.
    bench's re-fire figure had been the gap from the second pulse to the
    first ramp's pulse. It now reads the first two pulses, and prints none
    where pulse and hold-off exceed the step's 0.5 us (ss_cold, extracted).
+
+7 Logic
+=======
+
+7.1 Every frame of the logic bench failed on a known count
+   The first run of the logic bench (Icarus 13, design parameters) failed
+   all 97 frames although count and OVF matched the model. Inside an
+   automatic task Icarus reads ``$isunknown`` of a known vector as 1. The
+   bench and the reset test count unknown bits with ``$countbits`` instead,
+   which gives 0 and 1 correctly in the same place.
+
+7.2 Records skipped without a failing exit
+   A ``case`` on the record's name (a string) made vvp print a width
+   mismatch error for every drive record, skip the drive and still exit
+   with 0, so the counter saw no reset and reported unknown counts. The
+   bench now compares the name in an ``if`` chain, and the command fails
+   whenever vvp writes to its error stream.
+
+7.3 Spike due on a case's last edge lost
+   ``spike_times`` floors (stop - first) / period, so a spike due exactly on
+   the stop time could round below it and be dropped. The stimulus tests
+   with ideal parameters lost the 500th and 1000th spike of a 2 us train.
+   Each train now runs half a picosecond past its last edge and is cut on
+   the picosecond grid.
+
+7.4 Spike on a frame edge in a full frame
+   A rate of 1023.5 spikes a frame put spike 2047 exactly on a frame edge
+   with both frames at full scale, where a spike moved by the Gray capture
+   would be hidden by saturation. The overflow boundary cases now use 1023.4
+   and 1022.6 spikes a frame, and the stimulus generator refuses a spike on
+   the edge of a frame that could reach full scale.
