@@ -1,0 +1,183 @@
+# ==============================================================================
+# records.py                       long records of the pixel from the model
+# ==============================================================================
+"""Records too long for the transistor benches, made from the model.
+
+Each corner's parameters come from the model bench's block simulations at
+that corner (parameters.json in its run folder). The records are the
+transfer curve with its linearity error, the frame count against current
+with the overflow onset, the recovery from a reversed input and the count
+of a frame in which RANGE changes.
+"""
+
+import argparse
+import csv
+import os
+import sys
+
+import numpy as np
+
+from model import measure, pixel
+
+FRAME = 1e-3
+POINTS = 60
+
+
+# ------------------------------------------------------------------------------
+# Transfer curve
+# ------------------------------------------------------------------------------
+
+def transfer(parameters, range_name, points=POINTS):
+    """Rate at `points` currents from 10 to 100% FS, and its error from the line.
+
+    The line is fitted over 10 to 90% FS, as the linearity row is, and the
+    error is given in % of the line's rate at full scale.
+    """
+    full_scale = pixel.FULL_SCALE[range_name]
+    currents = np.linspace(0.1, 1.0, points) * full_scale
+    rates = np.array([1.0 / pixel.period(current, parameters, range_name)
+                      for current in currents])
+    fitted = currents <= 0.9 * full_scale + 1e-15
+    slope, offset = measure.fit_line(currents[fitted], rates[fitted])
+    error = 100.0 * (rates - (slope * currents + offset)) / (slope * full_scale + offset)
+    linearity = float(np.max(np.abs(error[fitted])))
+    return currents, rates, error, linearity
+
+
+# ------------------------------------------------------------------------------
+# Frame counts and overflow
+# ------------------------------------------------------------------------------
+
+def frame_sweep(parameters, range_name, points=POINTS, frames=3):
+    """Count and OVF of the last of `frames` frames, 0 to 150% FS.
+
+    The integrator starts empty before the first frame, so the last frame
+    holds the residue carried over from the ones before it.
+    """
+    full_scale = pixel.FULL_SCALE[range_name]
+    currents = np.linspace(0.0, 1.5, points + 1)[1:] * full_scale
+    edges = np.arange(frames + 1) * FRAME
+    rows = []
+    for current in currents:
+        count, ovf = pixel.frame_counts(current, parameters, range_name, edges)[-1]
+        rows.append((current, count, ovf))
+    return rows
+
+
+def overflow_onset(parameters, range_name):
+    """Lowest current whose mean count a frame exceeds full scale."""
+    full_scale = pixel.FULL_SCALE[range_name]
+    limit = pixel.frames.FULL_SCALE + 1
+
+    def counts(current):
+        return FRAME / pixel.period(current, parameters, range_name)
+
+    low, high = 0.01 * full_scale, 10.0 * full_scale
+    if counts(high) < limit:
+        raise measure.MeasurementError(
+            f"range {range_name}: no overflow up to ten times full scale")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if counts(middle) >= limit:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+# ------------------------------------------------------------------------------
+# Reversed input and range change
+# ------------------------------------------------------------------------------
+
+def recovery_time(current, sensor_capacitance, clamp_level, reference):
+    """Time to pull the clamped sensor node back to VREF, Cs (Vclamp - VREF) / I."""
+    if current <= 0:
+        raise measure.MeasurementError("recovery needs a positive current")
+    return sensor_capacitance * (clamp_level - reference) / current
+
+
+def range_change_count(parameters, current_before, current_after, change):
+    """Count of a 1 ms frame whose RANGE goes from L to H at `change` into it.
+
+    The charge held on unit 0 is shared with the seven parked units, which
+    sit at VREF on both plates, so the held charge is carried into range H.
+    The train before the frame starts from an empty integrator one frame
+    earlier.
+    """
+    edges = np.array([-FRAME, 0.0, FRAME])
+    before = pixel.spike_times(current_before, parameters, "l", change, start=-FRAME)
+    last = before[-1] if before.size else -FRAME
+    held = min(current_before * (change - last),
+               pixel.packet(current_before, parameters, "l"))
+    after = pixel.spike_times(current_after, parameters, "h", FRAME, start=change,
+                              charge=held)
+    spikes = np.concatenate([before, after])
+    return pixel.frames.frame_counts(spikes, edges)[-1]
+
+
+# ------------------------------------------------------------------------------
+# Record files
+# ------------------------------------------------------------------------------
+
+HEADER = ("# Generated by model/records.py (make records) from the model bench's "
+          "parameters at each corner. Do not edit.\n")
+
+
+def write_csv(path, columns, rows, source):
+    with open(path, "w", newline="") as handle:
+        handle.write(HEADER)
+        handle.write(f"# parameters: {source}\n")
+        writer = csv.writer(handle)
+        writer.writerow(columns)
+        writer.writerows(rows)
+
+
+def corner_records(parameters):
+    """Rows of every record for one corner."""
+    transfer_rows, frame_rows, summary_rows = [], [], []
+    for range_name in pixel.RANGES:
+        full_scale = pixel.FULL_SCALE[range_name]
+        currents, rates, error, linearity = transfer(parameters, range_name)
+        for current, rate, deviation in zip(currents, rates, error):
+            transfer_rows.append((parameters.corner, range_name, f"{current * 1e9:.4f}",
+                                  f"{rate * 1e-6:.6f}", f"{deviation:.5f}"))
+        for current, count, ovf in frame_sweep(parameters, range_name):
+            frame_rows.append((parameters.corner, range_name, f"{current * 1e9:.4f}",
+                               count, int(ovf)))
+        onset = overflow_onset(parameters, range_name)
+        summary_rows.append((parameters.corner, range_name, f"{linearity:.4f}",
+                             f"{onset * 1e9:.3f}", f"{100 * onset / full_scale:.2f}"))
+    return transfer_rows, frame_rows, summary_rows
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("parameters", nargs="+", help="parameters.json of each corner")
+    parser.add_argument("--output", required=True, help="folder of the record files")
+    parser.add_argument("--source", required=True, help="run that made the parameters")
+    arguments = parser.parse_args()
+
+    os.makedirs(arguments.output, exist_ok=True)
+    transfer_rows, frame_rows, summary_rows = [], [], []
+    for path in arguments.parameters:
+        if not os.path.isfile(path):
+            raise measure.MeasurementError(f"{path}: no such file")
+        rows = corner_records(pixel.Parameters.load(path))
+        transfer_rows += rows[0]
+        frame_rows += rows[1]
+        summary_rows += rows[2]
+
+    write_csv(os.path.join(arguments.output, "transfer.csv"),
+              ["corner", "range", "current_na", "rate_mhz", "error_pct_fs"],
+              transfer_rows, arguments.source)
+    write_csv(os.path.join(arguments.output, "frames.csv"),
+              ["corner", "range", "current_na", "count", "ovf"],
+              frame_rows, arguments.source)
+    write_csv(os.path.join(arguments.output, "summary.csv"),
+              ["corner", "range", "linearity_pct", "ovf_onset_na", "ovf_onset_pct_fs"],
+              summary_rows, arguments.source)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

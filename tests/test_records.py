@@ -1,0 +1,59 @@
+# ==============================================================================
+# test_records.py                       long records of the pixel from the model
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from model import measure, records
+from tests.test_pixel_model import ideal
+
+
+def test_ideal_transfer_is_straight():
+    currents, rates, error, linearity = records.transfer(ideal(), "l")
+    assert currents.size == records.POINTS
+    assert rates[-1] == pytest.approx(1e6)
+    assert linearity < 1e-9
+
+
+def test_dead_time_bends_transfer():
+    # 100 ns of dead time: f = I / (Q + I td), bowed below the line by
+    # about 0.08 td f_FS of full scale over 10 to 90% (sampled densely here)
+    _, _, error, linearity = records.transfer(ideal(oneshot_to_iso=100e-9), "l")
+    assert 0.6 < linearity < 1.2
+    assert error[len(error) // 2] > 0 > error[0]
+
+
+def test_overflow_onset_with_refire():
+    parameters = ideal()
+    onset = records.overflow_onset(parameters, "l")
+    assert onset == pytest.approx(1024 / 1e3 * 100e-9 / 1.0, rel=1e-6)
+    slow = ideal(swing=0.44)
+    assert records.overflow_onset(slow, "l") == pytest.approx(1.1 * onset, rel=1e-6)
+
+
+def test_no_overflow_fails():
+    with pytest.raises(measure.MeasurementError):
+        records.overflow_onset(ideal(refire_period=2e-6), "l")
+
+
+def test_frame_sweep_saturates():
+    rows = records.frame_sweep(ideal(), "l", points=6)
+    currents = [row[0] for row in rows]
+    assert currents[-1] == pytest.approx(150e-9)
+    assert rows[-1][1:] == (1023, True)
+    assert rows[1][1] in (499, 500) and not rows[1][2]
+
+
+def test_recovery_time():
+    # Cs (VDD + 0.6 V - VREF) / I at 1.2 V and 100 nA
+    assert records.recovery_time(100e-9, 5e-12, 1.8, 0.35) == pytest.approx(72.5e-6)
+    with pytest.raises(measure.MeasurementError):
+        records.recovery_time(-1e-9, 5e-12, 1.8, 0.35)
+
+
+def test_range_change_counts_both_parts():
+    # half a frame at 50 nA in L (250 spikes) and half at 400 nA in H (250)
+    count, ovf = records.range_change_count(ideal(), 50e-9, 400e-9, 0.5e-3)
+    assert count in (499, 500)
+    assert not ovf
