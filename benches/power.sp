@@ -5,7 +5,6 @@ supply power in range H at full scale, counter as standard cells
 
 .include $ROOT/cells/ctia.spice
 .include $ROOT/cells/core.spice
-.include $ROOT/cells/pixel.spice
 .include $ROOT/build/rtl/counter_cells.spice
 
 .param part=1 spike_period=1u spike_width=60n
@@ -34,8 +33,27 @@ Rrange    range_src range   1k
 Isensor   iin      0        pwl(0 0 3u 0 3.001u 800n)
 Csensor   iin      0        5p
 .ic       v(iin)=0.35
-Xpix      vdd 0 iin vref vth range spike pixel
 Cspike    spike    0        44f
+
+* The pixel's blocks are placed as in cells/pixel.spice, each on a supply
+* ammeter of its own, so the power splits by block. The sensor's current
+* comes through the OTA's output stage and is taken off the CTIA's share.
+Vmbias    vdd      vdd_bias 0
+Vmctia    vdd      vdd_ctia 0
+Vmcore    vdd      vdd_core 0
+Xbias     vdd_bias 0 nb pb nc pc                                            bias
+Xctia     vdd_ctia 0 iin vref out range rst rstb iso isob boost nb pb nc pc ctia
+Xcore     vdd_core 0 out vth spike rst rstb iso isob boost nb              core
+
+XCrst     rst      0        cparasitic c=6f
+XCrstb    rstb     0        cparasitic c=6f
+XCiso     iso      0        cparasitic c=4f
+XCisob    isob     0        cparasitic c=4f
+XCboost   boost    0        cparasitic c=3f
+XCout     out      0        cparasitic c=4f
+XCvref    vref     0        cparasitic c=10f
+XCvth     vth      0        cparasitic c=3f
+XCspike   spike    0        cparasitic c=3f
 
 * ------------------------------------------------------------------------------
 * Part 2, the counter
@@ -60,7 +78,7 @@ set num_threads=1
 
 * Pixel over four whole spike periods, from the second spike after the sensor
 * comes on.
-save v(spike) v(half) v(vdd) i(vdd)
+save v(spike) v(half) v(vdd) i(vdd) i(vmbias) i(vmctia) i(vmcore)
 tran 2n 11.5u 0 25n
 rusage tranpoints traniter
 meas tran start       when v(spike)=v(half) rise=1 td=6u
@@ -69,7 +87,16 @@ meas tran width_start when v(spike)=v(half) rise=2 td=6u
 meas tran width_stop  when v(spike)=v(half) fall=2 td=6u
 meas tran current avg i(vdd) from=start to=stop
 meas tran supply  avg v(vdd) from=start to=stop
+meas tran bias_current avg i(vmbias) from=start to=stop
+meas tran ctia_current avg i(vmctia) from=start to=stop
+meas tran core_current avg i(vmcore) from=start to=stop
 let pixel_uw = 1e6 * supply * (-current - 800e-9)
+let bias_uw  = 1e6 * supply * bias_current
+let ctia_uw  = 1e6 * supply * (ctia_current - 800e-9)
+let core_uw  = 1e6 * supply * core_current
+echo "bias_uw = $&bias_uw"
+echo "ctia_uw = $&ctia_uw"
+echo "core_uw = $&core_uw"
 let period = (stop - start) / 4
 let width = width_stop - width_start
 if (period le 0) or (width le 0) or (width ge period)
