@@ -10,7 +10,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl layout test frame pixel crossings signoff clean
+.PHONY: all rtl layout test frame pixel crossings flow signoff clean
 
 all: rtl layout
 
@@ -77,6 +77,12 @@ crossings: rtl
 	    $(SIGNOFF) sim crossings/crossings.toml $$bench || status=1; \
 	done; \
 	exit $$status
+
+# The counter through the stock flow, to build/flow, on NUM_CORES cores.
+NUM_CORES ?= 2
+
+flow:
+	NUM_CORES=$(NUM_CORES) $(PYTHON) flow/run.py
 
 signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)

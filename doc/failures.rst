@@ -815,3 +815,18 @@ while it was designed, and are not part of CI.
    bench's re-fire figure had been the gap from the second pulse to the
    first ramp's pulse. It now reads the first two pulses, and prints none
    where pulse and hold-off exceed the step's 0.5 us (ss_cold, extracted).
+
+8 Flow
+======
+
+8.1 Gray registers renamed by synthesis
+   The first constraints took the Gray crossing's registers by name
+   (spike_gray and captured_gray, sixteen of each) and stopped the flow when
+   the count differed. Synthesis named only thirteen of the spike-domain
+   registers after spike_gray. Three kept generated names (_645_ to _647_),
+   and one of them drives the net spike_binary[15], because the top Gray
+   bit equals the top bit of the decoded count. The flow stopped at
+   1_synth. The constraints now take each domain's registers by their clock
+   and check for 16 under SPIKE and 43 under FRAME. The only path from the
+   spike domain into the frame domain ends on the Gray capture, so the
+   bound covers the same paths.
