@@ -815,3 +815,70 @@ while it was designed, and are not part of CI.
    bench's re-fire figure had been the gap from the second pulse to the
    first ramp's pulse. It now reads the first two pulses, and prints none
    where pulse and hold-off exceed the step's 0.5 us (ss_cold, extracted).
+
+6 Model
+=======
+
+6.1 Spike runs of the model bench at a truncation-error tolerance of 1
+   The model bench's four runs of the whole pixel hold the counter in
+   d_cosim behind an adc_bridge, as the pixel bench does, so ngspice runs
+   them at the truncation-error tolerance of 1 that it takes in any circuit
+   with an XSPICE device (note 4.1). They were not run without the counter,
+   where the kit's PSP103 devices stop with "timestep too small" in the
+   transfer bench's runs of the same kind. A steady-state spike then costs
+   about 1,300 transient timepoints, accepted and rejected, at tt.
+
+6.2 Comparator's trip point counted twice
+   The first form of the model added the comparator's trip point under the
+   ramp to the packet and its delay from the VTH crossing to the dead time.
+   On a ramp the two are one quantity, the trip point being the slope times
+   the delay (6.49 mV and 16.25 ns at 0.4 V/us at tt), so the comparator
+   was counted twice. The model now takes the trip point at each measured
+   slope, linear in the slope between them, and adds it once as the delay
+   trip/S.
+
+6.3 Range L settles over four periods after power-up
+   From power-up OUT sits at its low rail, and the OTA leaves it only when
+   the sensor current has pulled the summing node about 35 mV below VREF
+   (tt, 90% of full scale: from 342 to 307 mV). The first range-L periods
+   at 90% of full scale then read 0.892, 1.071, 1.151, 1.173 and 1.176 us
+   (a scratch deck of the spike run at tt), where range H and the 10% runs
+   settle after the first period. The bench measures two periods from the
+   fourth spike in range L at 90% and from the second spike elsewhere.
+
+6.4 Level after a reset (open)
+   The model takes the packet as Cint times the swing from the level that
+   OUT settles to after a reset with no sensor current up to VTH. Read from
+   OUT alone, that level was still moving 1.5 us after ISO closed, because
+   the summing node and the sensor's 5 pF return to the OTA's balance with
+   the integrating loop's time constant of about 0.6 us and every volt of
+   the summing node moves OUT by (Cint + Cn + Cs)/Cint, 21 in range L. The
+   bench now takes that share out through the summing node's own level,
+   which holds the reading within 0.1 mV from 0.2 to 1.5 us after ISO
+   closes. Initial conditions on OUT and IIN left the OTA's inner nodes off
+   balance and moved the level by 2 to 6 mV, so the run starts from a DC
+   loop through 1 Gohm instead. A huge inductor in that loop stopped at the
+   first timepoint, and at ss_cold the operating point converges only
+   through ngspice's transient fallback, so the bench checks that the
+   summing node is still before the reset.
+
+   The level after the reset rises with the level OUT starts from: at tt
+   it read 351.2 mV from 0.644 V and 358.0 mV from 0.734 V in range L, and
+   352.3 and 353.1 mV from 0.626 and 0.716 V in range H, the same 1.7 fC in
+   both ranges. From the level that the pixel reaches at the trip, about
+   0.755 V, the model would read the range-L period about 2.5% short at
+   tt, where from 0.65 V it reads it about 0.8% short. The cause of the
+   dependence was not found; the block run triggers the comparator through
+   a dip of VTH, which the pixel does not, and this may be where the two
+   differ. The bench starts OUT 100 mV below VTH.
+
+6.5 Comparator noise at its trip point
+   The operating point of the core with INP at the trip point of the slow
+   ramp converged only through ngspice's transient fallback. 0.5 mV below
+   it converges by source stepping, with a first-stage gain of 12.6 at tt
+   against 13.6 at the trip point, so the noise run holds INP there.
+
+6.6 Silent zero spectrum
+   A noise run whose output named no node printed a spectrum of zeros and
+   no error. The bench fails on a spectrum that is zero, on a comparator
+   gain under 1, and on a missing or garbled value of any run.

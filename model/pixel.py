@@ -4,11 +4,17 @@
 """Spike period of the pixel, T(I) = Q / I + td(I), and what follows from it.
 
 Each spike removes the charge Cint·ΔV_eff + q_inj from the integrator, where
-ΔV_eff is the swing from the level that OUT starts from after a reset to the
-comparator's trip point under the ramp. Charge integrated during the dead
-time td is removed with it. td holds the comparator's delay under the ramp,
-the one-shot's delay to ISO and the OTA's ramp tracking (1 + Cn/Cint)·Cc/gm1.
+ΔV_eff is the swing from the level that OUT starts from after a reset to
+VTH, and q_inj is the net charge that the switch edges and the summing
+node's residue add to a packet. Charge integrated during the dead time td
+is removed with it. td holds the comparator's delay under the ramp, the
+one-shot's delay to ISO and the OTA's ramp tracking (1 + Cn/Cint)·Cc/gm1.
 Above full scale the period cannot fall below the one-shot's re-fire period.
+
+The comparator's trip point under a ramp and its delay from the VTH crossing
+are one quantity, since the ramp carries OUT past VTH during the delay. The
+trip point is stated at each measured slope and enters the period once, as
+the delay trip/S.
 """
 
 import json
@@ -28,13 +34,12 @@ class Parameters:
 
     corner: str
     cint: dict                      # F, each range, with what lies across it
-    swing: float                    # V, start level after reset to trip point
+    swing: dict                     # V, start level after reset to VTH, each range
     injection: dict                 # C, net charge a spike, each range
     summing_node: float             # F, Cn
     cc_over_gm1: float              # s, OTA ramp tracking
     ramp_slopes: list               # V/s, where the comparator was measured
-    trip_shift: list                # V, trip point over VTH at those slopes
-    comparator_delay: list          # s, trip point to CMP at those slopes
+    trip_shift: list                # V, INP over VTH at CMP, at those slopes
     oneshot_to_iso: float           # s, CMP to ISO open
     refire_period: float            # s, pulse and hold-off, TRIG held high
     extra: dict = field(default_factory=dict)
@@ -54,31 +59,46 @@ class Parameters:
 # Spike period
 # ------------------------------------------------------------------------------
 
-def _at_slope(parameters, values, slope):
-    """Linear in the ramp slope between the measured slopes, held outside."""
-    slopes = np.asarray(parameters.ramp_slopes, dtype=float)
-    order = np.argsort(slopes)
-    return float(np.interp(slope, slopes[order], np.asarray(values, dtype=float)[order]))
-
-
 def ramp_slope(current, parameters, range_name):
     return current / parameters.cint[range_name]
+
+
+def trip_point(slope, parameters):
+    """Comparator's trip point over VTH under a ramp.
+
+    Linear in the slope through the measured points and beyond the fastest,
+    and held below the slowest, where the static offset is left.
+    """
+    slopes = np.asarray(parameters.ramp_slopes, dtype=float)
+    trips = np.asarray(parameters.trip_shift, dtype=float)
+    if slopes.size < 2 or slopes.shape != trips.shape:
+        raise ValueError("two or more slopes with a trip point each are needed")
+    order = np.argsort(slopes)
+    slopes, trips = slopes[order], trips[order]
+    if slope <= slopes[0]:
+        return float(trips[0])
+    if slope >= slopes[-1]:
+        gain = (trips[-1] - trips[-2]) / (slopes[-1] - slopes[-2])
+        return float(trips[-1] + gain * (slope - slopes[-1]))
+    return float(np.interp(slope, slopes, trips))
+
+
+def comparator_delay(slope, parameters):
+    """VTH crossing to CMP under a ramp."""
+    return trip_point(slope, parameters) / slope
 
 
 def packet(current, parameters, range_name):
     """Charge removed by one spike, dead time excluded."""
     cint = parameters.cint[range_name]
-    slope = ramp_slope(current, parameters, range_name)
-    swing = parameters.swing + _at_slope(parameters, parameters.trip_shift, slope)
-    return cint * swing + parameters.injection[range_name]
+    return cint * parameters.swing[range_name] + parameters.injection[range_name]
 
 
 def dead_time(current, parameters, range_name):
     cint = parameters.cint[range_name]
     slope = ramp_slope(current, parameters, range_name)
-    comparator = _at_slope(parameters, parameters.comparator_delay, slope)
     tracking = (1.0 + parameters.summing_node / cint) * parameters.cc_over_gm1
-    return comparator + parameters.oneshot_to_iso + tracking
+    return comparator_delay(slope, parameters) + parameters.oneshot_to_iso + tracking
 
 
 def period(current, parameters, range_name):
