@@ -856,11 +856,21 @@ while it was designed, and are not part of CI.
    bench now takes that share out through the summing node's own level,
    which holds the reading within 0.1 mV from 0.2 to 1.5 us after ISO
    closes. Initial conditions on OUT and IIN left the OTA's inner nodes off
-   balance and moved the level by 2 to 6 mV, so the run starts from a DC
-   loop through 1 Gohm instead. A huge inductor in that loop stopped at the
-   first timepoint, and at ss_cold the operating point converges only
-   through ngspice's transient fallback, so the bench checks that the
-   summing node is still before the reset.
+   balance and moved the level by 2 to 6 mV. A DC loop in their place,
+   through a huge inductor, stopped at the first timepoint. Through 1 Gohm
+   it let the leakage of range H at ff_hot pull OUT below the dip of VTH,
+   and through 1 Mohm that conducted until the trigger it left range L at
+   ss_cold firing every 0.8 us, after an operating point that converged
+   only through ngspice's transient fallback. The run now keeps the
+   initial conditions and waits 2 us for the inner nodes to settle before
+   the trigger, and the bench checks that the summing node moved by less
+   than 20 uV in the 100 ns before it. At tt both forms gave the same
+   agreement (1.16 and 1.17%). At ss_cold the operating point of the
+   pixel with no sensor current converges only through the transient
+   fallback in both forms, with VTH started 0.2 V high too and with node
+   sets, and it leaves the one-shot firing in range L and silent in range
+   H, where the dip of VTH then fires nothing. The bench stops there, so
+   the model rows have no value at ss_cold.
 
    The level after the reset rises with the level OUT starts from: at tt
    it read 351.2 mV from 0.644 V and 358.0 mV from 0.734 V in range L, and
@@ -882,3 +892,11 @@ while it was designed, and are not part of CI.
    A noise run whose output named no node printed a spectrum of zeros and
    no error. The bench fails on a spectrum that is zero, on a comparator
    gain under 1, and on a missing or garbled value of any run.
+
+6.7 Model bench over its timepoint budget
+   The model bench took 34,012 transient timepoints at tt against about
+   30,000: 2,937 in the comparator runs, 4,001 in the reset runs and
+   7,032, 8,626, 5,613 and 5,803 in the spike runs at 10 and 90% of full
+   scale in ranges L and H. The spike runs stop 1.5 model periods after
+   the last spike they measure, and range L at 90% needs six spikes
+   (note 6.3).

@@ -72,12 +72,8 @@ def compose(body, header, netlist, numbers=None, words=None):
                      + lines[start + 1:]) + "\n"
 
 
-def run(name, folder, header, netlist, numbers=None, words=None, minutes=20, fallback=False):
-    """Run benches/model/NAME.sp in folder and return its log.
-
-    fallback lets the operating point come from ngspice's transient
-    fallback, where the deck checks its own starting state.
-    """
+def run(name, folder, header, netlist, numbers=None, words=None, minutes=20):
+    """Run benches/model/NAME.sp in folder and return its log."""
     with open(os.path.join(DECKS, f"{name}.sp")) as handle:
         body = handle.read()
     deck = os.path.join(folder, f"{name}.sp")
@@ -92,8 +88,7 @@ def run(name, folder, header, netlist, numbers=None, words=None, minutes=20, fal
             raise SimulationError(f"{name}: ngspice ran over {minutes} minutes") from None
     with open(log, errors="replace") as handle:
         text = handle.read()
-    faults = [line.strip() for line in text.split("\n")
-              if FAULT.search(line) or not fallback and FALLBACK.search(line)]
+    faults = [line.strip() for line in text.split("\n") if FAULT.search(line) or FALLBACK.search(line)]
     if done.returncode != 0 or faults:
         reason = faults[0] if faults else f"exit status {done.returncode}"
         raise SimulationError(f"{name}: {reason}; see {log}")
@@ -200,13 +195,9 @@ def comparator(folder, header, netlist, vdd):
 def reset(folder, header, netlist, vdd, isolation, cint, summing_node):
     """OUT where RST opens and after the reset, each range."""
     wait = 0.6e-6
-    trigger = 0.3e-6
+    trigger = 2e-6
     stop = trigger + isolation + wait + 0.1e-6
-    # At ss_cold the operating point with OUT held near 0.65 V converges only
-    # through the transient fallback; the summing node is checked to be
-    # still before the reset instead.
-    text = run("reset", folder, header, netlist, numbers={"tstop": stop, "trigger": trigger},
-               fallback=True)
+    text = run("reset", folder, header, netlist, numbers={"tstop": stop, "trigger": trigger})
     levels = {}
     for index, name in enumerate(pixel.RANGES):
         gain = 1 + (summing_node + SENSOR) / cint[name]

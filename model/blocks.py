@@ -85,7 +85,7 @@ def reset_levels(table, vdd, wait, gain):
     """VTH, OUT where RST opens, and the level OUT settles to after the reset.
 
     Columns: OUT, RST, ISO, VTH, VREF and the summing node. The run holds
-    one reset and no sensor current. Once ISO has closed, the summing node
+    one reset after the dip of VTH and no sensor current. Once ISO has closed, the summing node
     and the sensor's capacitance return to the OTA's balance with the
     integrating loop's time constant, and each volt that they have still to
     go moves OUT by gain, (Cint + Cn + Cs)/Cint. OUT less gain times the
@@ -96,18 +96,22 @@ def reset_levels(table, vdd, wait, gain):
     moved by less than 20 uV over the 100 ns before.
     """
     time, out, rst, iso, vth, _, summing = table.T
-    opened = measure.falling_edges(time, rst, RESET_OPENING * vdd)
-    isolated = measure.rising_edges(time, iso, vdd / 2)
-    closed = measure.falling_edges(time, iso, vdd / 2)
-    if opened.size != 1 or closed.size != 1 or isolated.size != 1:
-        raise measure.MeasurementError(
-            f"{opened.size} RST and {closed.size} ISO falling edges, one of each expected")
-    if not isolated[0] < opened[0] < closed[0]:
-        raise measure.MeasurementError("ISO did not open before RST and close after it")
     dips = measure.falling_edges(time, vth, 0.6)
-    threshold = measure.value_at(time, vth, dips[0] - 10e-9) if dips.size else np.nan
     if dips.size != 1 or dips[0] < 110e-9:
         raise measure.MeasurementError(f"{dips.size} dips of VTH below 0.6 V, one after 110 ns expected")
+    threshold = measure.value_at(time, vth, dips[0] - 10e-9)
+
+    def after_dip(edges):
+        return edges[edges > dips[0]]
+
+    opened = after_dip(measure.falling_edges(time, rst, RESET_OPENING * vdd))
+    isolated = after_dip(measure.rising_edges(time, iso, vdd / 2))
+    closed = after_dip(measure.falling_edges(time, iso, vdd / 2))
+    if opened.size != 1 or closed.size != 1 or isolated.size != 1:
+        raise measure.MeasurementError(
+            f"{opened.size} RST and {closed.size} ISO falling edges after the dip, one of each expected")
+    if not isolated[0] < opened[0] < closed[0]:
+        raise measure.MeasurementError("ISO did not open before RST and close after it")
     balance = measure.value_at(time, summing, dips[0] - 10e-9)
     if abs(balance - measure.value_at(time, summing, dips[0] - 110e-9)) > 20e-6:
         raise measure.MeasurementError("the summing node was still moving before the reset")

@@ -119,11 +119,18 @@ def test_reset_read_past_record_fails():
         blocks.reset_levels(reset_table(), VDD, 5e-6, 21.0)
 
 
-def test_two_resets_fail():
+def test_two_resets_after_dip_fail():
     table = reset_table()
     table[:, 2] += step(table[:, 0], 2e-6, until=2.2e-6)
     with pytest.raises(measure.MeasurementError):
         blocks.reset_levels(table, VDD, 0.5e-6, 21.0)
+
+
+def test_reset_before_dip_is_left_out():
+    table = reset_table()
+    table[:, 2] += step(table[:, 0], 0.05e-6, until=0.1e-6)
+    table[:, 3] += step(table[:, 0], 0.04e-6, until=0.11e-6)
+    assert blocks.reset_levels(table, VDD, 0.6e-6, 21.0)["after"] == pytest.approx(0.353)
 
 
 def spike_table(edges):

@@ -9,7 +9,7 @@ start level and injected charge of a reset for the model
 * by the model bench from cells/pixel.spice.
 .include pixel_open.spice
 
-.param rangesel=0 vth=0.75 trigger=0.3u tstop=1.2u before=0.65
+.param rangesel=0 vth=0.75 trigger=2u tstop=2.9u before=0.65
 
 * ------------------------------------------------------------------------------
 * Supply, references and pixel
@@ -19,9 +19,10 @@ start level and injected charge of a reset for the model
 * resets the integrator with its own edges. OUT waits 100 mV below VTH. The
 * level after the reset rises by about 76 uV for each mV that OUT starts
 * higher in range L, and the spike runs agree with a start at 0.65 V
-* (Design Failure Notes 6.4). VTH starts 0.2 V high, because with the
-* comparator inside its boost window the operating point at ss_cold
-* converged only through the transient fallback, with the one-shot firing.
+* (Design Failure Notes 6.4). VTH starts 0.2 V high and reaches its level
+* at 100 ns, so the operating point has the comparator outside its boost
+* window. At ss_cold it still converges only through ngspice's transient
+* fallback, which the bench does not accept.
 
 Vdd       vdd          0            {vdd}
 Vrefsrc   vref_src     0            0.35
@@ -37,16 +38,12 @@ Isensor   iin          0            0
 Csensor   iin          0            5p
 Xpix      vdd 0 iin vref vth range spike out pixel_open
 
-* A source behind 1 Mohm closes the loop at DC, so OUT starts at the level
-* set below, and the summing node and the sensor node at the OTA's own
-* balance. The path conducts only until the trigger. Initial conditions on
-* OUT and IIN left the OTA's inner nodes off balance, and the sensor node
-* then settled through the reset with the loop's 0.6 us time constant and
-* moved the level after it by up to 6 mV. A huge inductor in place of the
-* path stopped at the first timepoint, and 1 Gohm that stayed in place let
-* the leakage of range H at ff_hot pull OUT below the dip of VTH.
-Vhold     out          hold         {before - 0.35}
-Bhold     hold         iin          i = {(v(hold) - v(iin)) * (time < trigger ? 1e-6 : 0)}
+* OUT starts at the level set below and the sensor node at VREF. The OTA's
+* inner nodes start off balance and settle with the loop's 0.6 us time
+* constant, so the trigger waits 2 us. A DC loop through a resistor in
+* place of the initial conditions left range L at ss_cold firing before the
+* trigger (Design Failure Notes 6.4).
+.ic       v(out)={before} v(iin)=0.35
 
 * counter clock pins, 16 of 2.77 fF in the kit's Liberty
 Cspike    spike        0            44f
