@@ -816,6 +816,91 @@ while it was designed, and are not part of CI.
    first ramp's pulse. It now reads the first two pulses, and prints none
    where pulse and hold-off exceed the step's 0.5 us (ss_cold, extracted).
 
+6 Model
+=======
+
+6.1 Spike runs of the model bench at a truncation-error tolerance of 1
+   The model bench's four runs of the whole pixel hold the counter in
+   d_cosim behind an adc_bridge, as the pixel bench does, so ngspice runs
+   them at the truncation-error tolerance of 1 that it takes in any circuit
+   with an XSPICE device (note 4.1). They were not run without the counter,
+   where the kit's PSP103 devices stop with "timestep too small" in the
+   transfer bench's runs of the same kind. A steady-state spike then costs
+   about 1,300 transient timepoints, accepted and rejected, at tt.
+
+6.2 Comparator's trip point counted twice
+   The first form of the model added the comparator's trip point under the
+   ramp to the packet and its delay from the VTH crossing to the dead time.
+   On a ramp the two are one quantity, the trip point being the slope times
+   the delay (6.49 mV and 16.25 ns at 0.4 V/us at tt), so the comparator
+   was counted twice. The model now takes the trip point at each measured
+   slope, linear in the slope between them, and adds it once as the delay
+   trip/S.
+
+6.3 Range L settles over four periods after power-up
+   From power-up OUT sits at its low rail, and the OTA leaves it only when
+   the sensor current has pulled the summing node about 35 mV below VREF
+   (tt, 90% of full scale: from 342 to 307 mV). The first range-L periods
+   at 90% of full scale then read 0.892, 1.071, 1.151, 1.173 and 1.176 us
+   (a scratch deck of the spike run at tt), where range H and the 10% runs
+   settle after the first period. The bench measures two periods from the
+   fourth spike in range L at 90% and from the second spike elsewhere.
+
+6.4 Level after a reset (open)
+   The model takes the packet as Cint times the swing from the level that
+   OUT settles to after a reset with no sensor current up to VTH. Read from
+   OUT alone, that level was still moving 1.5 us after ISO closed, because
+   the summing node and the sensor's 5 pF return to the OTA's balance with
+   the integrating loop's time constant of about 0.6 us and every volt of
+   the summing node moves OUT by (Cint + Cn + Cs)/Cint, 21 in range L. The
+   bench now takes that share out through the summing node's own level,
+   which holds the reading within 0.1 mV from 0.2 to 1.5 us after ISO
+   closes. Initial conditions on OUT and IIN left the OTA's inner nodes off
+   balance and moved the level by 2 to 6 mV. A DC loop in their place,
+   through a huge inductor, stopped at the first timepoint. Through 1 Gohm
+   it let the leakage of range H at ff_hot pull OUT below the dip of VTH,
+   and through 1 Mohm that conducted until the trigger it left range L at
+   ss_cold firing every 0.8 us, after an operating point that converged
+   only through ngspice's transient fallback. The run now keeps the
+   initial conditions and waits 2 us for the inner nodes to settle before
+   the trigger, and the bench checks that the summing node moved by less
+   than 20 uV in the 100 ns before it. At tt both forms gave the same
+   agreement (1.16 and 1.17%). At ss_cold the operating point of the
+   pixel with no sensor current converges only through the transient
+   fallback in both forms, with VTH started 0.2 V high too and with node
+   sets, and it leaves the one-shot firing in range L and silent in range
+   H, where the dip of VTH then fires nothing. The bench stops there, so
+   the model rows have no value at ss_cold.
+
+   The level after the reset rises with the level OUT starts from: at tt
+   it read 351.2 mV from 0.644 V and 358.0 mV from 0.734 V in range L, and
+   352.3 and 353.1 mV from 0.626 and 0.716 V in range H, the same 1.7 fC in
+   both ranges. From the level that the pixel reaches at the trip, about
+   0.755 V, the model would read the range-L period about 2.5% short at
+   tt, where from 0.65 V it reads it about 0.8% short. The cause of the
+   dependence was not found; the block run triggers the comparator through
+   a dip of VTH, which the pixel does not, and this may be where the two
+   differ. The bench starts OUT 100 mV below VTH.
+
+6.5 Comparator noise at its trip point
+   The operating point of the core with INP at the trip point of the slow
+   ramp converged only through ngspice's transient fallback. 0.5 mV below
+   it converges by source stepping, with a first-stage gain of 12.6 at tt
+   against 13.6 at the trip point, so the noise run holds INP there.
+
+6.6 Silent zero spectrum
+   A noise run whose output named no node printed a spectrum of zeros and
+   no error. The bench fails on a spectrum that is zero, on a comparator
+   gain under 1, and on a missing or garbled value of any run.
+
+6.7 Model bench over its timepoint budget
+   The model bench took 34,012 transient timepoints at tt against about
+   30,000: 2,937 in the comparator runs, 4,001 in the reset runs and
+   7,032, 8,626, 5,613 and 5,803 in the spike runs at 10 and 90% of full
+   scale in ranges L and H. The spike runs stop 1.5 model periods after
+   the last spike they measure, and range L at 90% needs six spikes
+   (note 6.3).
+
 7 Logic
 =======
 
