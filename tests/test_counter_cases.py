@@ -14,10 +14,10 @@ PARAMETERS = os.path.join(os.path.dirname(__file__), "cases", "logic_parameters.
 
 def ideal(**changes):
     values = dict(
-        corner="case", cint={"l": 250e-15, "h": 2e-12}, swing=0.4,
+        corner="case", cint={"l": 250e-15, "h": 2e-12}, swing={"l": 0.4, "h": 0.4},
         injection={"l": 0.0, "h": 0.0}, summing_node=0.0, cc_over_gm1=0.0,
         ramp_slopes=[1e4, 4e5], trip_shift=[0.0, 0.0],
-        comparator_delay=[0.0, 0.0], oneshot_to_iso=0.0, refire_period=0.0,
+        oneshot_to_iso=0.0, refire_period=0.0,
         extra={"spike_width": 100e-9})
     values.update(changes)
     return pixel.Parameters(**values)

@@ -28,7 +28,7 @@ def test_overflow_onset_with_refire():
     parameters = ideal()
     onset = records.overflow_onset(parameters, "l")
     assert onset == pytest.approx(1024 / 1e3 * 100e-9 / 1.0, rel=1e-6)
-    slow = ideal(swing=0.44)
+    slow = ideal(swing={"l": 0.44, "h": 0.44})
     assert records.overflow_onset(slow, "l") == pytest.approx(1.1 * onset, rel=1e-6)
 
 
