@@ -10,7 +10,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl layout test frame pixel crossings flow signoff clean
+.PHONY: all rtl layout test frame pixel crossings flow records plots signoff clean
 
 all: rtl layout
 
@@ -83,6 +83,24 @@ NUM_CORES ?= 2
 
 flow:
 	NUM_CORES=$(NUM_CORES) $(PYTHON) flow/run.py
+
+# Long records from the model, at every corner of the model bench. The
+# records under doc/records are committed with this generator.
+MODEL_RUN := build/signoff/pixel.sim.model/spec/model
+
+records: rtl layout
+	$(SIGNOFF) sim $(CONFIG) model
+	$(PYTHON) -m model.records $(MODEL_RUN)/tt $(MODEL_RUN)/ss_cold $(MODEL_RUN)/ff_hot \
+	    --output doc/records \
+	    --source "model bench, signoff sim at commit $$(git rev-parse --short HEAD)"
+
+# Datasheet plots from the records and a sign-off run's values. They are
+# committed, so they are remade only by name.
+VALUES ?= build/signoff/pixel/spec/values.csv
+RUN    ?= sign-off run of commit $(shell git rev-parse --short HEAD)
+
+plots:
+	$(PYTHON) -m model.plot_datasheet $(VALUES) doc/records doc --run "$(RUN)"
 
 signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)

@@ -47,7 +47,8 @@ def figure_by_corner(values, row):
 # Transfer curve
 # ------------------------------------------------------------------------------
 
-def plot_transfer(records, range_name, path):
+def plot_transfer(records, transistor, range_name, path):
+    """Model's rate and error from the line, with the transistor runs' rates."""
     rows = [row for row in records if row["range"] == range_name]
     if not rows:
         raise measure.MeasurementError(f"transfer record: no rows of range {range_name}")
@@ -62,6 +63,15 @@ def plot_transfer(records, range_name, path):
         error_axis.plot(current, [float(row["error_pct_fs"]) for row in points],
                         color=COLOURS[corner])
     full_scale = 100 if range_name == "l" else 800
+    for corner in CORNERS:
+        runs = [row for row in transistor
+                if row["corner"] == corner and row["run"].startswith(range_name)]
+        if not runs:
+            continue
+        current = [full_scale * float(row["run"][1:]) / 100 for row in runs]
+        rate = [1e3 / float(row["transistor_ns"]) for row in runs]
+        rate_axis.plot(current, rate, "o", color=COLOURS[corner], markersize=4,
+                       label=f"{corner}, transistors")
     for axis in (rate_axis, error_axis):
         axis.axvspan(0.1 * full_scale, 0.9 * full_scale, color="0.93", zorder=0)
         axis.grid(alpha=0.3)
@@ -71,7 +81,7 @@ def plot_transfer(records, range_name, path):
     error_axis.set_ylabel("error from line (% FS)")
     error_axis.set_xlabel("sensor current (nA)")
     rate_axis.legend(loc="upper left", fontsize=8)
-    rate_axis.set_title(f"Transfer curve, {RANGE_NAMES[range_name]} (model)", fontsize=10)
+    rate_axis.set_title(f"Transfer curve, {RANGE_NAMES[range_name]} (model, with the model bench's transistor runs)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
@@ -112,10 +122,11 @@ def main():
 
     values = read_rows(arguments.values)
     transfer = read_rows(os.path.join(arguments.records, "transfer.csv"))
+    transistor = read_rows(os.path.join(arguments.records, "transistor.csv"))
     os.makedirs(arguments.output, exist_ok=True)
 
     for range_name in ("l", "h"):
-        plot_transfer(transfer, range_name,
+        plot_transfer(transfer, transistor, range_name,
                       os.path.join(arguments.output, f"transfer_{range_name}.png"))
 
     supply = {"range L": figure_by_corner(values, "supply_shift_l"),

@@ -57,3 +57,26 @@ def test_range_change_counts_both_parts():
     count, ovf = records.range_change_count(ideal(), 50e-9, 400e-9, 0.5e-3)
     assert count in (499, 500)
     assert not ovf
+
+
+def test_figures_read_once(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("Circuit: model\nnoise_lsb = 0.184\nperiod_l10_ns = 10116.7\ntext line\n")
+    assert records.read_figures(str(log)) == {"noise_lsb": 0.184, "period_l10_ns": 10116.7}
+
+
+def test_figures_garbled_or_twice_fail(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("noise_lsb = 0.18x\n")
+    with pytest.raises(measure.MeasurementError):
+        records.read_figures(str(log))
+    log.write_text("noise_lsb = 0.18\nnoise_lsb = 0.19\n")
+    with pytest.raises(measure.MeasurementError):
+        records.read_figures(str(log))
+
+
+def test_missing_log_or_figure_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        records.read_figures(str(tmp_path / "none.log"))
+    with pytest.raises(measure.MeasurementError):
+        records.need({"noise_lsb": 0.1}, "period_l10_ns", "command.log")
