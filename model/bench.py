@@ -37,11 +37,15 @@ SWING = 0.4
 RECORD = 1.0
 SENSOR_ON = 3e-6
 SENSOR = 5e-12
+THRESHOLD = 0.75
+REFERENCE = 0.35
+RESET_SHARE = 0.5
 
 # Spike runs: range, share of full scale, first measured spike and periods.
 # Range L at 90% settles over four periods while the OTA's slow bias nodes
 # recover from OUT held at its low rail before the sensor current comes on.
-SPIKE_RUNS = (("l", 0.1, 2, 2), ("l", 0.9, 4, 2), ("h", 0.1, 2, 2), ("h", 0.9, 2, 2))
+# Elsewhere the second period already holds to 0.05%, so one is measured.
+SPIKE_RUNS = (("l", 0.1, 2, 1), ("l", 0.9, 4, 2), ("h", 0.1, 2, 1), ("h", 0.9, 2, 1))
 
 
 class SimulationError(RuntimeError):
@@ -192,17 +196,29 @@ def comparator(folder, header, netlist, vdd):
     }
 
 
-def reset(folder, header, netlist, vdd, isolation, cint, summing_node):
-    """OUT where RST opens and after the reset, each range."""
+def reset(folder, header, netlist, vdd, cint, summing_node):
+    """Charge a reset returns to the integrator after a ramp, each range."""
     wait = 0.6e-6
-    trigger = 2e-6
-    stop = trigger + isolation + wait + 0.1e-6
-    text = run("reset", folder, header, netlist, numbers={"tstop": stop, "trigger": trigger})
-    levels = {}
-    for index, name in enumerate(pixel.RANGES):
-        gain = 1 + (summing_node + SENSOR) / cint[name]
-        levels[name] = blocks.reset_levels(table(folder, f"reset_{index}.txt", 6), vdd, wait, gain)
-    return levels, _points(text)
+    charges, points = {}, 0
+    for name in pixel.RANGES:
+        current = RESET_SHARE * pixel.FULL_SCALE[name]
+        ramp = cint[name] * (THRESHOLD - REFERENCE) / current
+        numbers = {
+            "isense": current,
+            "rangesel": pixel.RANGES.index(name),
+            "sensor_on": SENSOR_ON,
+            # the first ramp, from OUT's low rail, can take up to two
+            "tstop": SENSOR_ON + 3.5 * ramp + wait + 0.3e-6,
+            "tmax": ramp / 40,
+        }
+        text = run("reset", folder, header, netlist, numbers=numbers)
+        os.replace(os.path.join(folder, "reset_wave.txt"), os.path.join(folder, f"reset_{name}.txt"))
+        os.replace(os.path.join(folder, "reset.log"), os.path.join(folder, f"reset_{name}.log"))
+        charges[name] = blocks.reset_charge(table(folder, f"reset_{name}.txt", 7), vdd, cint[name],
+                                            summing_node, SENSOR, wait)
+        charges[name]["slope"] = current / cint[name]
+        points += _points(text)
+    return charges, points
 
 
 def comparator_noise(folder, header, netlist, trip):
@@ -295,28 +311,39 @@ def bench(folder, header, netlist, corner, vdd, celsius):
 
     capacitances = integrator(folder, header, netlist, celsius)
     timing = comparator(folder, header, netlist, vdd)
-    levels, reset_points = reset(folder, header, netlist, vdd, timing["isolation"],
-                                 capacitances["cint"], capacitances["summing_node"])
+    cint = capacitances["cint"]
+    summing_node = capacitances["summing_node"]
+    resets, reset_points = reset(folder, header, netlist, vdd, cint, summing_node)
     spectrum = comparator_noise(folder, header, netlist, timing["slow"]["trip"])
 
-    cint = capacitances["cint"]
+    # The reset run's charge holds the comparator's trip at its own slope and
+    # the summing node's lag behind the ramp. Both are taken out here, since
+    # the model adds them at each current.
+    packets = {}
+    for name in pixel.RANGES:
+        lag = (cint[name] + summing_node) * resets[name]["slope"] * capacitances["cc_over_gm1"]
+        trip = cint[name] * (resets[name]["trip_level"] - THRESHOLD)
+        packets[name] = resets[name]["charge"] - trip - lag
+    swing = {name: THRESHOLD - resets[name]["start"] for name in pixel.RANGES}
+
     parameters = pixel.Parameters(
         corner=corner,
         cint=cint,
-        swing={name: levels[name]["threshold"] - levels[name]["start"] for name in pixel.RANGES},
-        injection={name: cint[name] * (levels[name]["start"] - levels[name]["after"])
-                   for name in pixel.RANGES},
-        summing_node=capacitances["summing_node"],
+        swing=swing,
+        injection={name: packets[name] - cint[name] * swing[name] for name in pixel.RANGES},
+        summing_node=summing_node,
         cc_over_gm1=capacitances["cc_over_gm1"],
         ramp_slopes=[timing["slow"]["slope"], timing["fast"]["slope"]],
         trip_shift=[timing["slow"]["trip"], timing["fast"]["trip"]],
         oneshot_to_iso=timing["fast"]["cmp_to_iso"],
         refire_period=timing["refire"],
         extra={
-            "start_level": {name: levels[name]["start"] for name in pixel.RANGES},
-            "after_level": {name: levels[name]["after"] for name in pixel.RANGES},
-            "after_spread": {name: levels[name]["after_spread"] for name in pixel.RANGES},
-            "threshold": levels["l"]["threshold"],
+            "start_level": {name: resets[name]["start"] for name in pixel.RANGES},
+            "after_level": {name: THRESHOLD - packets[name] / cint[name] for name in pixel.RANGES},
+            "reset_charge": {name: resets[name]["charge"] for name in pixel.RANGES},
+            "reset_charge_spread": {name: resets[name]["charge_spread"] for name in pixel.RANGES},
+            "reset_trip_level": {name: resets[name]["trip_level"] for name in pixel.RANGES},
+            "threshold": THRESHOLD,
             "comparator_delay": [timing["slow"]["delay"], timing["fast"]["delay"]],
         },
     )
@@ -328,6 +355,10 @@ def bench(folder, header, netlist, corner, vdd, celsius):
         "swing_h_mv": parameters.swing["h"] * 1e3,
         "injection_l_fc": parameters.injection["l"] * 1e15,
         "injection_h_fc": parameters.injection["h"] * 1e15,
+        "after_l_mv": parameters.extra["after_level"]["l"] * 1e3,
+        "after_h_mv": parameters.extra["after_level"]["h"] * 1e3,
+        "reset_charge_l_fc": resets["l"]["charge"] * 1e15,
+        "reset_charge_h_fc": resets["h"]["charge"] * 1e15,
         "summing_node_ff": parameters.summing_node * 1e15,
         "cc_over_gm1_ns": parameters.cc_over_gm1 * 1e9,
         "slow_slope_v_per_us": timing["slow"]["slope"] * 1e-6,

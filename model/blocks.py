@@ -81,48 +81,57 @@ def isolation_time(table, vdd):
     return float(closed[closed > opened[0]][0] - opened[0])
 
 
-def reset_levels(table, vdd, wait, gain):
-    """VTH, OUT where RST opens, and the level OUT settles to after the reset.
+def reset_charge(table, vdd, cint, summing_node, sensor, wait):
+    """Charge that one reset moves onto the integrator, from a ramp through VTH.
 
-    Columns: OUT, RST, ISO, VTH, VREF and the summing node. The run holds
-    one reset after the dip of VTH and no sensor current. Once ISO has closed, the summing node
-    and the sensor's capacitance return to the OTA's balance with the
-    integrating loop's time constant, and each volt that they have still to
-    go moves OUT by gain, (Cint + Cn + Cs)/Cint. OUT less gain times the
-    summing node's distance from its level before the reset is therefore the
-    settled level, read here at a third, two thirds and the whole of wait
-    after ISO closes and averaged. The summing node's level before the reset
-    is read 10 ns before VTH dips to fire the comparator, and must have
-    moved by less than 20 uV over the 100 ns before.
+    Columns: OUT, RST, ISO, the comparator's decision, the summing node, the
+    sensor node and the cut of the sensor current. The current is cut at the
+    second decision, before ISO opens. From then on the charge held by the
+    sensor's capacitance, Cn and Cint together changes only through the
+    reset, so the charge before the cut less the charge after ISO closes is
+    what the reset removed, whatever the sensor node still has to settle.
+    It is read at a third, two thirds and the whole of wait after ISO
+    closes and averaged.
     """
-    time, out, rst, iso, vth, _, summing = table.T
-    dips = measure.falling_edges(time, vth, 0.6)
-    if dips.size != 1 or dips[0] < 110e-9:
-        raise measure.MeasurementError(f"{dips.size} dips of VTH below 0.6 V, one after 110 ns expected")
-    threshold = measure.value_at(time, vth, dips[0] - 10e-9)
+    time, out, rst, iso, decision, summing, sensor_node, cut = table.T
+    cuts = measure.rising_edges(time, cut, 0.5)
+    if cuts.size != 1:
+        raise measure.MeasurementError(f"{cuts.size} cuts of the sensor current, one expected")
+    decisions = measure.rising_edges(time, decision, vdd / 2)
+    pulses = measure.rising_edges(time, rst, vdd / 2)
+    if np.count_nonzero(pulses < cuts[0]) != 1:
+        raise measure.MeasurementError("the cut must follow exactly one reset")
+    decisions = decisions[(decisions > pulses[0]) & (decisions <= cuts[0])]
+    if decisions.size != 1 or cuts[0] - decisions[0] > 2e-9:
+        raise measure.MeasurementError("the cut did not follow the second decision within 2 ns")
 
-    def after_dip(edges):
-        return edges[edges > dips[0]]
+    def after_cut(edges):
+        return edges[edges > cuts[0]]
 
-    opened = after_dip(measure.falling_edges(time, rst, RESET_OPENING * vdd))
-    isolated = after_dip(measure.rising_edges(time, iso, vdd / 2))
-    closed = after_dip(measure.falling_edges(time, iso, vdd / 2))
-    if opened.size != 1 or closed.size != 1 or isolated.size != 1:
-        raise measure.MeasurementError(
-            f"{opened.size} RST and {closed.size} ISO falling edges after the dip, one of each expected")
+    isolated = after_cut(measure.rising_edges(time, iso, vdd / 2))
+    opened = after_cut(measure.falling_edges(time, rst, RESET_OPENING * vdd))
+    closed = after_cut(measure.falling_edges(time, iso, vdd / 2))
+    if isolated.size != 1 or opened.size != 1 or closed.size != 1:
+        raise measure.MeasurementError("one reset, with ISO open around it, expected after the cut")
     if not isolated[0] < opened[0] < closed[0]:
         raise measure.MeasurementError("ISO did not open before RST and close after it")
-    balance = measure.value_at(time, summing, dips[0] - 10e-9)
-    if abs(balance - measure.value_at(time, summing, dips[0] - 110e-9)) > 20e-6:
-        raise measure.MeasurementError("the summing node was still moving before the reset")
-    settled = [measure.value_at(time, out, closed[0] + wait * part / 3)
-               - gain * (measure.value_at(time, summing, closed[0] + wait * part / 3) - balance)
-               for part in (1, 2, 3)]
+    if closed[0] + wait > time[-1]:
+        raise measure.MeasurementError("the record ends before the charge is read")
+
+    def held(instant):
+        at = {name: measure.value_at(time, wave, instant)
+              for name, wave in (("out", out), ("summing", summing), ("sensor", sensor_node))}
+        return (sensor * at["sensor"] + summing_node * at["summing"]
+                + cint * (at["summing"] - at["out"]))
+
+    before = held(cuts[0])
+    removed = [held(closed[0] + wait * part / 3) - before for part in (1, 2, 3)]
     return {
-        "threshold": threshold,
+        "decision": float(decisions[0]),
+        "trip_level": measure.value_at(time, out, cuts[0]),
         "start": measure.value_at(time, out, opened[0]),
-        "after": float(np.mean(settled)),
-        "after_spread": float(np.ptp(settled)),
+        "charge": float(np.mean(removed)),
+        "charge_spread": float(np.ptp(removed)),
     }
 
 

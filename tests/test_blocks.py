@@ -69,68 +69,78 @@ def test_decision_before_crossing_fails():
         blocks.comparator_ramp(table, VDD)
 
 
-def reset_table(start=0.351, after=0.353, vth=0.75, creep=0.0, gain=21.0):
-    """OUT at 0.65 V, reset to start while RST is high, settles to after.
+CINT = 250e-15
+CN = 67e-15
+CS = 5e-12
+GAIN = (CS + CN + CINT) / CINT
 
-    creep is how far the summing node still has to go when ISO closes; it
-    returns with 0.6 us and takes OUT gain times as far with it.
+
+def reset_table(cut=2.0003e-6, after=0.3475, balance=0.35, lag=9.5e-3, stop=3.5e-6):
+    """Two ramps through VTH, the current cut at the second decision.
+
+    After ISO closes the summing and sensor nodes return from 10 mV below
+    the balance, and OUT follows with the gain of the sensor's capacitance.
     """
-    time = np.arange(0, 3e-6, STEP)
-    rst = step(time, 0.4e-6, until=0.6e-6)
-    iso = step(time, 0.39e-6, until=0.61e-6)
-    late = time >= 0.605e-6
-    decay = np.where(late, creep * np.exp(-(time - 0.605e-6) / 0.6e-6), 0.0)
-    summing = np.full(time.size, 0.3501) + decay
-    out = np.where(time < 0.4e-6, 0.65, np.where(late, after + gain * decay, start))
-    threshold = np.where((time >= 0.38e-6) & (time < 0.44e-6), 0.45, vth)
-    return np.column_stack([time, out, rst, iso, threshold, np.full(time.size, 0.35), summing])
+    time = np.arange(0, stop, STEP)
+    decision = step(time, 1e-6, until=1.05e-6) + step(time, 2e-6, until=2.05e-6)
+    iso = step(time, 1.0016e-6, until=1.22e-6) + step(time, 2.0016e-6, until=2.22e-6)
+    rst = step(time, 1.005e-6, until=1.2e-6) + step(time, 2.005e-6, until=2.2e-6)
+    cut_wave = np.where(time >= cut, 1.0, 0.0)
+    ramp = balance - lag
+    closed = time >= 2.22e-6
+    settle = -10e-3 * np.exp(-(time - 2.22e-6) / 0.6e-6)
+    summing = np.where(closed, balance + settle, ramp)
+    sensor_node = np.where(closed, balance + settle, ramp - 0.2e-3)
+    out = np.where(time < 2.005e-6, 0.756, np.where(closed, after + GAIN * settle, 0.3495))
+    return np.column_stack([time, out, rst, iso, decision, summing, sensor_node, cut_wave])
 
 
-def test_reset_levels():
-    levels = blocks.reset_levels(reset_table(), VDD, 0.6e-6, 21.0)
-    assert levels["start"] == pytest.approx(0.351)
-    assert levels["after"] == pytest.approx(0.353)
-    assert levels["threshold"] == pytest.approx(0.75)
+def expected_charge(after=0.3475, balance=0.35, lag=9.5e-3):
+    ramp = balance - lag
+    before = CS * (ramp - 0.2e-3) + CN * ramp + CINT * (ramp - 0.756)
+    return (CS + CN + CINT) * balance - CINT * after - before
 
 
-def test_reset_level_takes_out_the_summing_node_still_settling():
-    levels = blocks.reset_levels(reset_table(creep=0.3e-3), VDD, 0.6e-6, 21.0)
-    assert levels["after"] == pytest.approx(0.353, abs=1e-6)
-    assert levels["after_spread"] < 1e-6
-    # a gain of half the right one leaves most of the creep in
-    wrong = blocks.reset_levels(reset_table(creep=0.3e-3), VDD, 0.6e-6, 10.5)
-    assert abs(wrong["after"] - 0.353) > 1e-3
+def test_reset_charge():
+    found = blocks.reset_charge(reset_table(), VDD, CINT, CN, CS, 0.6e-6)
+    assert found["charge"] == pytest.approx(expected_charge(), rel=1e-4)
+    assert found["charge_spread"] < 1e-18
+    assert found["trip_level"] == pytest.approx(0.756)
+    assert found["start"] == pytest.approx(0.3495)
+    assert found["decision"] == pytest.approx(2e-6, abs=2 * STEP)
 
 
-def test_summing_node_moving_before_reset_fails():
-    table = reset_table()
-    table[:, 6] += np.where(table[:, 0] < 0.38e-6, 1e-3 * table[:, 0] / 0.38e-6, 1e-3)
+def test_reset_charge_follows_the_level_after():
+    low = blocks.reset_charge(reset_table(after=0.3455), VDD, CINT, CN, CS, 0.6e-6)["charge"]
+    high = blocks.reset_charge(reset_table(after=0.3495), VDD, CINT, CN, CS, 0.6e-6)["charge"]
+    assert low - high == pytest.approx(CINT * 4e-3, rel=1e-3)
+
+
+def test_reset_charge_needs_the_sensor_capacitance():
+    # half the sensor's capacitance leaves most of its return in the charge
+    found = blocks.reset_charge(reset_table(), VDD, CINT, CN, CS / 2, 0.6e-6)
+    assert abs(found["charge"] - expected_charge()) > 10e-15
+    assert found["charge_spread"] > 1e-15
+
+
+def test_cut_at_first_decision_fails():
     with pytest.raises(measure.MeasurementError):
-        blocks.reset_levels(table, VDD, 0.6e-6, 21.0)
+        blocks.reset_charge(reset_table(cut=1.0003e-6), VDD, CINT, CN, CS, 0.6e-6)
 
 
-def test_reset_levels_keep_their_order():
-    levels = blocks.reset_levels(reset_table(start=0.353, after=0.351), VDD, 0.6e-6, 21.0)
-    assert levels["start"] > levels["after"]
-
-
-def test_reset_read_past_record_fails():
+def test_late_cut_fails():
     with pytest.raises(measure.MeasurementError):
-        blocks.reset_levels(reset_table(), VDD, 5e-6, 21.0)
+        blocks.reset_charge(reset_table(cut=2.004e-6), VDD, CINT, CN, CS, 0.6e-6)
 
 
-def test_two_resets_after_dip_fail():
-    table = reset_table()
-    table[:, 2] += step(table[:, 0], 2e-6, until=2.2e-6)
+def test_missing_cut_fails():
     with pytest.raises(measure.MeasurementError):
-        blocks.reset_levels(table, VDD, 0.5e-6, 21.0)
+        blocks.reset_charge(reset_table(cut=9e-6), VDD, CINT, CN, CS, 0.6e-6)
 
 
-def test_reset_before_dip_is_left_out():
-    table = reset_table()
-    table[:, 2] += step(table[:, 0], 0.05e-6, until=0.1e-6)
-    table[:, 3] += step(table[:, 0], 0.04e-6, until=0.11e-6)
-    assert blocks.reset_levels(table, VDD, 0.6e-6, 21.0)["after"] == pytest.approx(0.353)
+def test_reset_charge_read_past_record_fails():
+    with pytest.raises(measure.MeasurementError):
+        blocks.reset_charge(reset_table(stop=2.6e-6), VDD, CINT, CN, CS, 0.6e-6)
 
 
 def spike_table(edges):

@@ -1,6 +1,6 @@
-start level and injected charge of a reset for the model
+charge that a reset removes from the integrator, for the model
 * ==============================================================================
-* reset.sp                          OUT before and after one reset, both ranges
+* reset.sp                   one reset from a ramp through VTH, one range
 * ==============================================================================
 
 .include $ROOT/cells/ctia.spice
@@ -9,62 +9,61 @@ start level and injected charge of a reset for the model
 * by the model bench from cells/pixel.spice.
 .include pixel_open.spice
 
-.param rangesel=0 vth=0.75 trigger=2u tstop=2.9u before=0.65
+.param rangesel=0 isense=50n sensor_on=3u tstop=12u tmax=10n
 
 * ------------------------------------------------------------------------------
 * Supply, references and pixel
 * ------------------------------------------------------------------------------
-* No sensor current flows, so OUT holds its level apart from the reset. A
-* 60 ns dip of VTH to 0.45 V fires the comparator once, and the one-shot
-* resets the integrator with its own edges. OUT waits 100 mV below VTH. The
-* level after the reset rises by about 76 uV for each mV that OUT starts
-* higher in range L, and the spike runs agree with a start at 0.65 V
-* (Design Failure Notes 6.4). VTH starts 0.2 V high and reaches its level
-* at 100 ns, so the operating point has the comparator outside its boost
-* window. At ss_cold it still converges only through ngspice's transient
-* fallback, which the bench does not accept.
+* The pixel powers up from VDD = 0 as in the spike runs, so no operating
+* point of the pixel with no sensor current is needed. From a DC start that
+* point converged only through ngspice's transient fallback at ss_cold
+* (Design Failure Notes 6.4).
 
-Vdd       vdd          0            {vdd}
+Vdd       vdd          0            pwl(0 0 1u {vdd})
 Vrefsrc   vref_src     0            0.35
 Rref      vref_src     vref         1k
-Vthsrc    vth_src      0            pwl(0 {vth + 0.2}  50n {vth + 0.2}  100n {vth}
-+                                       {trigger} {vth}  {trigger + 1n} 0.45
-+                                       {trigger + 60n} 0.45  {trigger + 61n} {vth})
+Vthsrc    vth_src      0            0.75
 Rth       vth_src      vth          1k
 Vrange    range_src    0            dc {vdd*rangesel}
 Rrange    range_src    range        1k
 
-Isensor   iin          0            0
 Csensor   iin          0            5p
+.ic       v(iin)=0.35 v(armed)=0 v(seen)=0
 Xpix      vdd 0 iin vref vth range spike out pixel_open
-
-* OUT starts at the level set below and the sensor node at VREF. The OTA's
-* inner nodes start off balance and settle with the loop's 0.6 us time
-* constant, so the trigger waits 2 us. A DC loop through a resistor in
-* place of the initial conditions left range L at ss_cold firing before the
-* trigger (Design Failure Notes 6.4).
-.ic       v(out)={before} v(iin)=0.35
 
 * counter clock pins, 16 of 2.77 fF in the kit's Liberty
 Cspike    spike        0            44f
 
+* ------------------------------------------------------------------------------
+* Sensor current
+* ------------------------------------------------------------------------------
+* The current runs from sensor_on, so OUT ramps through VTH as in a spike
+* train, and is cut at the second decision of the comparator. The first ramp
+* starts from OUT's low rail after power-up and leaves the sensor node off
+* its level in the train. By the second the node has returned. Each latch is
+* a capacitor charged at 1 V/ns, so the cut falls about 0.3 ns after the
+* decision and before ISO opens, and no charge of the ramp reaches the
+* sensor node while it is isolated.
+
+Barm      0            armed        I = 1m*0.5*(1 + tanh(50*(v(xpix.rst) - 0.5*{vdd})))
++                                       *0.5*(1 - tanh(20*(v(armed) - 1)))
+Carm      armed        0            1p
+Rarm      armed        0            1e12
+Bcut      0            seen         I = 1m*0.5*(1 + tanh(50*(v(xpix.xcore.decision) - 0.5*{vdd})))
++                                       *0.5*(1 + tanh(50*(v(armed) - 0.5)))
++                                       *0.5*(1 - tanh(50*(v(xpix.rst) - 0.5*{vdd})))
++                                       *0.5*(1 - tanh(20*(v(seen) - 1)))
+Cseen     seen         0            1p
+Rseen     seen         0            1e12
+Bsensor   iin          0            I = {isense}*0.5*(1 + tanh(1e9*(time - {sensor_on})))
++                                       *0.5*(1 - tanh(50*(v(seen) - 0.5)))
+
 .control
 set num_threads=1
 
-* ------------------------------------------------------------------------------
-* One reset a range
-* ------------------------------------------------------------------------------
-* The run ends 0.7 us after ISO closes. The summing node and the sensor's
-* 5 pF are then still settling with the loop's 0.6 us time constant, which
-* the bench takes out of OUT through the summing node's level.
-
-foreach rangesel 0 1
-  alterparam rangesel = $rangesel
-  reset
-  save v(out) v(xpix.rst) v(xpix.iso) v(vth) v(vref) v(xpix.xctia.inn)
-  tran 1n $&tstop 0 2n
-  rusage tranpoints traniter
-  wrdata reset_{$rangesel}.txt v(out) v(xpix.rst) v(xpix.iso) v(vth) v(vref) v(xpix.xctia.inn)
-end
+save v(out) v(xpix.rst) v(xpix.iso) v(xpix.xcore.decision) v(xpix.xctia.inn) v(iin) v(seen)
+tran 1n $&tstop 0 $&tmax
+rusage tranpoints traniter
+wrdata reset_wave.txt v(out) v(xpix.rst) v(xpix.iso) v(xpix.xcore.decision) v(xpix.xctia.inn) v(iin) v(seen)
 .endc
 .end
