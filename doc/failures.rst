@@ -846,41 +846,47 @@ while it was designed, and are not part of CI.
    settle after the first period. The bench measures two periods from the
    fourth spike in range L at 90% and from the second spike elsewhere.
 
-6.4 Level after a reset (open)
+6.4 Level after a reset
    The model takes the packet as Cint times the swing from the level that
-   OUT settles to after a reset with no sensor current up to VTH. Read from
-   OUT alone, that level was still moving 1.5 us after ISO closed, because
-   the summing node and the sensor's 5 pF return to the OTA's balance with
-   the integrating loop's time constant of about 0.6 us and every volt of
-   the summing node moves OUT by (Cint + Cn + Cs)/Cint, 21 in range L. The
-   bench now takes that share out through the summing node's own level,
-   which holds the reading within 0.1 mV from 0.2 to 1.5 us after ISO
-   closes. Initial conditions on OUT and IIN left the OTA's inner nodes off
-   balance and moved the level by 2 to 6 mV. A DC loop in their place,
-   through a huge inductor, stopped at the first timepoint. Through 1 Gohm
-   it let the leakage of range H at ff_hot pull OUT below the dip of VTH,
-   and through 1 Mohm that conducted until the trigger it left range L at
-   ss_cold firing every 0.8 us, after an operating point that converged
-   only through ngspice's transient fallback. The run now keeps the
-   initial conditions and waits 2 us for the inner nodes to settle before
-   the trigger, and the bench checks that the summing node moved by less
-   than 20 uV in the 100 ns before it. At tt both forms gave the same
-   agreement (1.16 and 1.17%). At ss_cold the operating point of the
-   pixel with no sensor current converges only through the transient
-   fallback in both forms, with VTH started 0.2 V high too and with node
-   sets, and it leaves the one-shot firing in range L and silent in range
-   H, where the dip of VTH then fires nothing. The bench stops there, so
-   the model rows have no value at ss_cold.
+   OUT settles to after a reset with no sensor current up to VTH. The first
+   form of the reset run started OUT from an initial condition 100 mV below
+   VTH and fired the comparator with a dip of VTH. Its reading rose with
+   the start level: at tt it read 351.2 mV from 0.644 V and 358.0 mV from
+   0.734 V in range L, and 352.3 and 353.1 mV from 0.626 and 0.716 V in
+   range H, the same 1.7 fC in both ranges. From the level that the pixel
+   reaches at the trip the model would have read the range-L period about
+   2.5% short at tt. At ss_cold the operating point of the pixel with no
+   sensor current converged only through ngspice's transient fallback, with
+   VTH started 0.2 V high, with node sets and with a DC loop through 1 Mohm
+   or 1 Gohm in place of the initial conditions, and it left the one-shot
+   firing in range L and silent in range H.
 
-   The level after the reset rises with the level OUT starts from: at tt
-   it read 351.2 mV from 0.644 V and 358.0 mV from 0.734 V in range L, and
-   352.3 and 353.1 mV from 0.626 and 0.716 V in range H, the same 1.7 fC in
-   both ranges. From the level that the pixel reaches at the trip, about
-   0.755 V, the model would read the range-L period about 2.5% short at
-   tt, where from 0.65 V it reads it about 0.8% short. The cause of the
-   dependence was not found; the block run triggers the comparator through
-   a dip of VTH, which the pixel does not, and this may be where the two
-   differ. The bench starts OUT 100 mV below VTH.
+   The run now powers the pixel up from VDD = 0 as the spike runs do, with
+   the sensor node at VREF, turns on half the range's full-scale current
+   and cuts it at the comparator's second decision, so the reset starts
+   from OUT crossing VTH on a ramp and no operating point from nothing is
+   needed. In a train the summing node runs below its balance by the OTA's
+   lag behind the ramp (9.3 mV at 90% of full scale in range L at tt,
+   against 10.1 mV from S Cc/gm1), and the sensor node sits a further
+   0.2 mV lower across the isolation switch. Once the current is cut, the
+   sensor's 5 pF returns to the balance through Cint and lifts OUT by about
+   0.2 V, so OUT's settled level tells more about the sensor node than
+   about the reset. The bench reads instead the charge that the reset
+   returns to the sensor's capacitance, Cn and Cint together, which is
+   fixed once the current is off. In a scratch deck of the run (tt, range L
+   at 90%) it held within 0.02% from 0.2 to 3 us after ISO closed, and
+   that charge over the current, plus CMP to ISO, gave 1173.3 ns, the
+   period of a 40 us spike train at the same current once settled. The
+   bench takes the comparator's trip at the run's slope and the summing
+   node's lag, (Cint + Cn) S Cc/gm1, out of the charge, since the model adds
+   both at each current. When RST opens OUT is within 0.11 mV of the
+   summing node, so Cint is discharged to 0.03% of its swing. The level
+   after the reset is now 348.5 mV in range L and 349.9 mV in range H
+   (model bench, tt, schematic OTA and extracted core), and the four spike
+   runs agree within 0.4%. The dependence of the first form on its start
+   level was not traced to a node. That form gave OUT and the sensor node
+   as initial conditions with the summing node at its balance and no lag,
+   which the pixel never has at a reset.
 
 6.5 Comparator noise at its trip point
    The operating point of the core with INP at the trip point of the slow
@@ -893,13 +899,52 @@ while it was designed, and are not part of CI.
    no error. The bench fails on a spectrum that is zero, on a comparator
    gain under 1, and on a missing or garbled value of any run.
 
-6.7 Model bench over its timepoint budget
+6.7 Model bench over its timepoint budget (open)
    The model bench took 34,012 transient timepoints at tt against about
    30,000: 2,937 in the comparator runs, 4,001 in the reset runs and
    7,032, 8,626, 5,613 and 5,803 in the spike runs at 10 and 90% of full
    scale in ranges L and H. The spike runs stop 1.5 model periods after
    the last spike they measure, and range L at 90% needs six spikes
-   (note 6.3).
+   (note 6.3). Apart from range L at 90%, the second period already holds
+   within 0.05% of the later ones (tt: 10116.9 against 10116.5 ns in range
+   L and 1158.7 against 1157.9 ns in range H), so those runs now measure
+   one period instead of two. The reset run of note 6.4 holds the counter
+   in d_cosim, which raised its timepoints from 3,740 to 7,005 at tt. The
+   bench took 33,223 timepoints at tt, 33,719 at ss_cold and 33,843 at
+   ff_hot, so it is still over its budget (open).
+
+6.8 Fold-sink gate settles over tens of microseconds
+   The OTA's fold-sink gate, a diode on two 45 um long devices, rises from
+   0.430 V at 5 us to 0.504 V at 25 us after power-up (tt, range L at 90%
+   of full scale, 40 us scratch deck), with a time constant of about
+   2.7 us, and the fold-cascode gate follows it. The period over the same
+   run peaks at 1178.9 ns at 8.3 us and settles to 1173.3 ns. The spike
+   runs measure range L at 90% from 8.3 us, where the period is about
+   0.1% long. The spike runs and the reset run both start from power-up,
+   so both see the node on its way.
+
+6.9 Narrow OTA input pair no longer caught
+   The planted fault draws the OTA's input pair 0.8 um wide instead of
+   8 um. With the reset run of note 6.4 the model follows it, and at tt it
+   read 1.30% (range L at 90%) against the 2% limit, with 0.378 LSB rms of
+   noise against 0.5 (model bench on a patched copy, tt). The fault is not
+   caught at tt and was not run at the other corners. A compensation
+   capacitor drawn 28 um on a side instead of 14 um raises Cc/gm1 from 28
+   to 112 ns at tt and leaves OUT near 0.50 V in range L when RST opens.
+   It read 11.96% at tt and 20.24% at ff_hot (model bench on a patched
+   copy), and is planted as ota_cc_oversized.
+
+6.10 Spike runs at 90% of full scale not settled at ss_cold (open)
+   At ss_cold the spike runs at 90% of full scale were still lengthening
+   where the bench measures them. Range L read 712.0, 845.1, 1007.6,
+   1159.7 and 1248.3 ns and range H 720.2 and 1238.3 ns (model bench,
+   ss_cold, schematic OTA and extracted core), against 1297.4 and
+   1278.0 ns from the model, so the row read 7.75% with the model long.
+   The 10% runs settle after the first period (range L 11129.4, 11105.4
+   and 11105.0 ns) and agree within 0.7%. Which node holds the trains
+   short at ss_cold was not found. A spike run that checks its own
+   settling, or a longer run at 90%, is still needed, and either costs
+   timepoints beyond the 30,000 of note 6.7.
 
 7 Logic
 =======

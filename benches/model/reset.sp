@@ -35,6 +35,22 @@ Xpix      vdd 0 iin vref vth range spike out pixel_open
 Cspike    spike        0            44f
 
 * ------------------------------------------------------------------------------
+* Counter
+* ------------------------------------------------------------------------------
+* The counter runs in d_cosim as in the spike runs, so ngspice runs at the
+* truncation-error tolerance of 1 that it takes in any circuit with an
+* XSPICE device. Without it range H stopped with "timestep too small" at
+* ss_cold, 7.3 us into the run (Design Failure Notes 4.1 and 6.4).
+
+Vframe    frame        0            0
+Vresetn   reset_n      0            pwl(0 0 2u 0 2.001u {vdd})
+Abridge   [reset_n frame spike] [d_reset_n d_frame d_spike] to_digital
+* one threshold, so an edge never passes through the unknown state
+.model    to_digital adc_bridge(in_low=0.6 in_high=0.6)
+Acounter  [d_reset_n d_frame d_spike] [d_ovf d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] counter_rtl
+.model    counter_rtl d_cosim simulation="ivlng" sim_args=["./counter.vvp"]
+
+* ------------------------------------------------------------------------------
 * Sensor current
 * ------------------------------------------------------------------------------
 * The current runs from sensor_on, so OUT ramps through VTH as in a spike
