@@ -883,7 +883,8 @@ while it was designed, and are not part of CI.
    summing node, so Cint is discharged to 0.03% of its swing. The level
    after the reset is now 348.5 mV in range L and 349.9 mV in range H
    (model bench, tt, schematic OTA and extracted core), and the four spike
-   runs agree within 0.4%. The dependence of the first form on its start
+   runs agree within 0.4% at tt and 0.8% at ff_hot (note 6.10 for
+   ss_cold). The dependence of the first form on its start
    level was not traced to a node. That form gave OUT and the sensor node
    as initial conditions with the summing node at its balance and no lag,
    which the pixel never has at a reset.

@@ -57,7 +57,7 @@ Acounter  [d_reset_n d_frame d_spike] [d_ovf d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] coun
 * train, and is cut at the second decision of the comparator. The first ramp
 * starts from OUT's low rail after power-up and leaves the sensor node off
 * its level in the train. By the second the node has returned. Each latch is
-* a capacitor charged at 1 V/ns, so the cut falls about 0.3 ns after the
+* a capacitor charged at 1 V/ns, so the cut falls about 0.5 ns after the
 * decision and before ISO opens, and no charge of the ramp reaches the
 * sensor node while it is isolated.
 
