@@ -86,7 +86,11 @@ at tt only.
 | reverse_clamp (mV, own row) | at most 700 | no value | no value | 462 | pixel, extracted core | pending |
 | reverse_recovery (us, own row) | at most 90 | no value | no value | 72.8 | pixel, extracted core | pending |
 | noise, model_agreement | | not built | | | | pending |
-| logic_failures, logic_reset, flow rows | | not built | | | | pending |
+| logic_failures | 0 | 0 | | | RTL in Icarus | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | met |
+| flow_setup (ns, slow and fast, 5% derate) | at least 0 | 275.48 | | | routed counter | met |
+| flow_hold (ns, slow and fast, 5% derate) | at least 0 | 0.154 | | | routed counter | met |
+| flow_route (violations) | 0 | 0 | | | routed counter | met |
 
 The core's own configuration passed whole (SIGNOFF PASS: DRC, LVS,
 extraction, the comparator delay at every corner and its planted fault).
@@ -178,13 +182,18 @@ returns it to VREF while the sensor pin is isolated.
 
 ![Integrator ramp and spikes at 90 nA in range L](doc/pixel_ramp.png)
 
-The tests build the counter and run the measurement code's tests:
+The tests build the counter and run the tests of the model and the
+measurement code:
 
     make test
 
 `make signoff` runs the whole sign-off, which CI runs through `.ci/run`, and
 `make crossings` runs the block benches at the corner crossings, outside CI
-(`doc/crossings.rst`). `make frame` runs the 1 ms frame bench alone.
+(`doc/crossings.rst`). `make frame` runs the 1 ms frame bench alone, and
+`make flow` the counter through the stock OpenROAD flow. `make records`
+runs the model bench at every corner and writes the model's long records to
+`doc/records/`, and `make plots` draws the datasheet's curves from those
+records and a sign-off run's `values.csv`.
 
 ## 5 Tools
 
@@ -195,7 +204,8 @@ PASS is signed off. A run that ends in SIGNOFF OPEN has failed items, all of
 them on the pending list `signoff/pending`.
 
 It also needs ngspice 45 with OSDI and d_cosim, Icarus Verilog, Yosys with
-read_slang, KLayout with its Python module, and the IHP SG13G2 kit under
+read_slang, KLayout with its Python module, OpenROAD with the stock
+OpenROAD-flow-scripts under `FLOW_HOME`, and the IHP SG13G2 kit under
 `PDK_ROOT`. The Python packages are in `requirements.txt`.
 
 ## 6 Layout of the repository
@@ -203,10 +213,11 @@ read_slang, KLayout with its Python module, and the IHP SG13G2 kit under
 | Folder | Content |
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
-| `benches/` | ngspice decks, one for each bench of the sign-off configuration |
+| `benches/` | ngspice decks, one for each bench of the sign-off configuration, and the counter's two Icarus testbenches |
 | `rtl/` | counter, its d_cosim wrapper, synthesis script and netlist writer |
+| `flow/` | the counter through the stock OpenROAD flow: script, settings and constraints |
 | `layout/` | the core's layout script and its picture script |
-| `model/` | measurement code used by the benches' post scripts, and the plot |
+| `model/` | the pixel's model, its bench and records, the logic bench's driver, measurement code used by the benches' post scripts, and the plots |
 | `signoff/` | sign-off configurations, the copied limits and the pending list |
 | `crossings/` | configuration of the corner crossings, run outside CI |
 | `tests/` | tests of the measurement code, planted faults in `tests/faults/`, and in `tests/cases/stops/` the decks that reproduce the one-shot's "timestep too small" stops alone (run by hand, not by CI) |
