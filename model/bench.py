@@ -35,17 +35,22 @@ FRAME = 1e-3
 SPIKES = 1000
 SWING = 0.4
 RECORD = 1.0
-SENSOR_ON = 3e-6
+# The sensor current comes on once the OTA's fold-sink gate, a long diode
+# on a small current with a time constant of about 2.7 us, is within about
+# 1 mV of its level in a spike train at ss_cold. From 3 us the trains at 90%
+# of full scale lengthened by 45% over their first ten periods there.
+SENSOR_ON = 20e-6
 SENSOR = 5e-12
 THRESHOLD = 0.75
 REFERENCE = 0.35
 RESET_SHARE = 0.5
 
 # Spike runs: range, share of full scale, first measured spike and periods.
-# Range L at 90% settles over four periods while the OTA's slow bias nodes
-# recover from OUT held at its low rail before the sensor current comes on.
-# Elsewhere the second period already holds to 0.05%, so one is measured.
-SPIKE_RUNS = (("l", 0.1, 2, 1), ("l", 0.9, 4, 2), ("h", 0.1, 2, 1), ("h", 0.9, 2, 1))
+# At 90% the sensor node starts the train at the summing node's level on a
+# ramp and ends each period of the train about 2 mV lower in range L, which
+# takes three periods. The second period holds to 0.05% in range H, and at
+# 10% the first already holds to 0.01%.
+SPIKE_RUNS = (("l", 0.1, 1, 1), ("l", 0.9, 4, 1), ("h", 0.1, 1, 1), ("h", 0.9, 2, 1))
 
 
 class SimulationError(RuntimeError):
@@ -246,7 +251,7 @@ def spike_run(folder, header, netlist, vdd, parameters, range_name, share, first
         "isense": current,
         "rangesel": pixel.RANGES.index(range_name),
         "sensor_on": SENSOR_ON,
-        # the first ramp after power-up can take up to two periods
+        # the first ramp, from OUT's low rail in range H, takes up to two periods
         "tstop": SENSOR_ON + (first + count + 1.5) * expected,
         "tmax": expected / 40,
     }

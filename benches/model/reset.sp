@@ -9,7 +9,7 @@ charge that a reset removes from the integrator, for the model
 * by the model bench from cells/pixel.spice.
 .include pixel_open.spice
 
-.param rangesel=0 isense=50n sensor_on=3u tstop=12u tmax=10n
+.param rangesel=0 isense=50n sensor_on=20u tstop=29u tmax=10n
 
 * ------------------------------------------------------------------------------
 * Supply, references and pixel

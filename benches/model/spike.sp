@@ -6,7 +6,7 @@ spike period of the whole pixel for the model
 .include $ROOT/cells/ctia.spice
 .include $ROOT/cells/pixel.spice
 
-.param isense=90n rangesel=0 sensor_on=3u tstop=15u tmax=27.7n
+.param isense=90n rangesel=0 sensor_on=20u tstop=32u tmax=27.7n
 
 * ------------------------------------------------------------------------------
 * Supply, references and pixel
@@ -21,8 +21,8 @@ Rth       vth_src      vth          1k
 Vrange    range_src    0            dc {vdd*rangesel}
 Rrange    range_src    range        1k
 
-* The sensor node starts at VREF and its current comes on once the bias is
-* up, as in the transfer bench.
+* The sensor node starts at VREF, and its current comes on once the OTA's
+* fold-sink gate has settled from power-up.
 Isensor   iin          0            pwl(0 0 {sensor_on} 0 {sensor_on + 1n} {isense})
 Csensor   iin          0            5p
 .ic       v(iin)=0.35
