@@ -914,6 +914,15 @@ while it was designed, and are not part of CI.
    bench took 33,223 timepoints at tt, 33,719 at ss_cold and 33,843 at
    ff_hot, so it is still over its budget (open).
 
+   With the sensor current on at 20 us (note 6.10) the wait costs about
+   1,000 accepted timepoints in each 90% run and 600 in each 10% run,
+   since tmax is a fortieth of the period. Range L at 90% measures one
+   period from the fourth spike and the 10% runs their first, which
+   leaves out one spike in each 10% run. The bench took
+   30,914 timepoints at tt, 31,039 at ss_cold and 32,288 at ff_hot. Of
+   these the spike runs took 20,563, 21,070 and 21,812 and the reset runs
+   7,414, 7,584 and 6,865, so it is still over its budget.
+
 6.8 Fold-sink gate settles over tens of microseconds
    The OTA's fold-sink gate, a diode on two 45 um long devices, rises from
    0.430 V at 5 us to 0.504 V at 25 us after power-up (tt, range L at 90%
@@ -922,7 +931,13 @@ while it was designed, and are not part of CI.
    run peaks at 1178.9 ns at 8.3 us and settles to 1173.3 ns. The spike
    runs measure range L at 90% from 8.3 us, where the period is about
    0.1% long. The spike runs and the reset run both start from power-up,
-   so both see the node on its way.
+   so both see the node on its way. At ss_cold with no sensor current the
+   gate stands at 288 mV at 3 us and 484.1 mV at 24 us, with about the
+   same time constant, and OUT leaves its low rail only near 7 us, once
+   the gate is above 430 mV (scratch deck of the spike run, range L). In a
+   train it settles at 484.65 mV. The spike and reset runs now turn the
+   sensor current on at 20 us, where the gate is within 1 mV of that
+   level at ss_cold (note 6.10).
 
 6.9 Narrow OTA input pair no longer caught
    The planted fault draws the OTA's input pair 0.8 um wide instead of
@@ -935,17 +950,33 @@ while it was designed, and are not part of CI.
    It read 11.96% at tt and 20.24% at ff_hot (model bench on a patched
    copy), and is planted as ota_cc_oversized.
 
-6.10 Spike runs at 90% of full scale not settled at ss_cold (open)
+6.10 Spike runs at 90% of full scale not settled at ss_cold
    At ss_cold the spike runs at 90% of full scale were still lengthening
-   where the bench measures them. Range L read 712.0, 845.1, 1007.6,
+   where the bench measured them. Range L read 712.0, 845.1, 1007.6,
    1159.7 and 1248.3 ns and range H 720.2 and 1238.3 ns (model bench,
    ss_cold, schematic OTA and extracted core), against 1297.4 and
    1278.0 ns from the model, so the row read 7.75% with the model long.
-   The 10% runs settle after the first period (range L 11129.4, 11105.4
-   and 11105.0 ns) and agree within 0.7%. Which node holds the trains
-   short at ss_cold was not found. A spike run that checks its own
-   settling, or a longer run at 90%, is still needed, and either costs
-   timepoints beyond the 30,000 of note 6.7.
+   The 10% runs settled after the first period and agreed within 0.7%.
+
+   The sensor current came on at 3 us, when the OTA's fold-sink gate was
+   still about 200 mV below its level (note 6.8). The summing node then
+   sat 17.7 mV below its level in a train at the second spike (321.8
+   against 339.4 mV) and climbed back as the gate rose, so the sensor's
+   5 pF returned charge that shortened the packets. A 45 us scratch deck
+   of the run (ss_cold, range L at 90%) read 1282.6, 1292.8 and
+   1295.2 ns for the sixth to eighth periods and settled at 1294.73 ns
+   from the twelfth.
+
+   The spike and reset runs now turn the sensor current on at 20 us. The
+   first periods of range L at 90% are then long, 1395.1, 1311.9 and
+   1297.1 ns, because the sensor node starts the train at the summing
+   node's level on a ramp and ends each period of the train about 2 mV
+   lower. The fourth reads 1294.88 ns, within 0.01% of the ninth to
+   thirteenth (1294.72 to 1294.75 ns, 40 us scratch deck, ss_cold, 19,421
+   timepoints), so the bench measures it. Range H at 90% reads 1276.8,
+   1274.7 and then 1275.0 to 1275.1 ns, and its second period is
+   measured. The first period of each 10% run holds within 0.003% of the
+   later ones at all three corners, so it is measured alone.
 
 7 Logic
 =======
