@@ -226,6 +226,15 @@ def reset(folder, header, netlist, vdd, cint, summing_node):
     return charges, points
 
 
+def clamp(folder, header, netlist):
+    """Level at which the clamp holds IIN with the full-scale range-L current reversed."""
+    text = run("clamp", folder, header, netlist, numbers={"reverse": pixel.FULL_SCALE["l"]})
+    level = values(text, ["clamp_level"])["clamp_level"]
+    if level <= 0:
+        raise SimulationError(f"clamp: IIN at {level} V")
+    return level
+
+
 def comparator_noise(folder, header, netlist, trip):
     run("comparator_noise", folder, header, netlist, numbers={"trip": trip},
         words={"first_stage": first_stage(netlist)})
@@ -320,6 +329,7 @@ def bench(folder, header, netlist, corner, vdd, celsius):
     summing_node = capacitances["summing_node"]
     resets, reset_points = reset(folder, header, netlist, vdd, cint, summing_node)
     spectrum = comparator_noise(folder, header, netlist, timing["slow"]["trip"])
+    clamp_level = clamp(folder, header, netlist)
 
     # The reset run's charge holds the comparator's trip at its own slope and
     # the summing node's lag behind the ramp. Both are taken out here, since
@@ -349,6 +359,9 @@ def bench(folder, header, netlist, corner, vdd, celsius):
             "reset_charge_spread": {name: resets[name]["charge_spread"] for name in pixel.RANGES},
             "reset_trip_level": {name: resets[name]["trip_level"] for name in pixel.RANGES},
             "threshold": THRESHOLD,
+            "reference": REFERENCE,
+            "sensor_capacitance": SENSOR,
+            "clamp_level": clamp_level,
             "comparator_delay": [timing["slow"]["delay"], timing["fast"]["delay"]],
         },
     )
@@ -374,6 +387,7 @@ def bench(folder, header, netlist, corner, vdd, celsius):
         "delay_fast_ns": timing["fast"]["delay"] * 1e9,
         "oneshot_to_iso_ns": parameters.oneshot_to_iso * 1e9,
         "refire_ns": parameters.refire_period * 1e9,
+        "clamp_mv": (clamp_level - vdd) * 1e3,
         "resistor_noise_ratio": capacitances["resistor_ratio"],
         "switch_noise_ratio": capacitances["switch_ratio"],
     }

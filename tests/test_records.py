@@ -80,3 +80,29 @@ def test_missing_log_or_figure_fails(tmp_path):
         records.read_figures(str(tmp_path / "none.log"))
     with pytest.raises(measure.MeasurementError):
         records.need({"noise_lsb": 0.1}, "period_l10_ns", "command.log")
+
+
+def bench_figures():
+    figures = {"noise_white_lsb": 0.12, "noise_flicker_lsb": 0.14, "noise_lsb": 0.18}
+    for run in records.RUNS:
+        figures |= {f"period_{run}_ns": 1000.0, f"model_period_{run}_ns": 990.0,
+                    f"period_error_{run}_pct": -1.0}
+    return figures
+
+
+def test_corner_records_hold_every_record():
+    parameters = ideal(extra={"clamp_level": 1.8, "reference": 0.35,
+                               "sensor_capacitance": 5e-12})
+    rows = records.corner_records(parameters, bench_figures(), "command.log")
+    assert set(rows) == set(records.COLUMNS)
+    assert len(rows["transfer"]) == 2 * records.POINTS
+    recovery = {row[1]: float(row[3]) for row in rows["recovery"]}
+    assert recovery["100.0"] == pytest.approx(72.5, rel=1e-3)
+    assert recovery["10.0"] == pytest.approx(725.0, rel=1e-3)
+    summary = {row[1]: row for row in rows["summary"]}
+    assert summary["l"][5] in (999, 1000)
+
+
+def test_corner_records_need_the_clamp():
+    with pytest.raises(measure.MeasurementError):
+        records.corner_records(ideal(), bench_figures(), "command.log")
