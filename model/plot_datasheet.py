@@ -135,9 +135,14 @@ def main():
               f"Spike period under 50 mVpp, 10 MHz on VDD ({arguments.run})",
               os.path.join(arguments.output, "supply_shift.png"), "limit 0.2%")
 
-    noise = {"noise per frame": figure_by_corner(values, "noise")}
+    noise_rows = {row["corner"]: row for row in
+                  read_rows(os.path.join(arguments.records, "noise.csv"))}
+    noise = {label: {corner: float(row[column]) for corner, row in noise_rows.items()}
+             for label, column in (("white, per spike", "white_lsb"),
+                                   ("flicker, frame-averaged", "flicker_lsb"),
+                                   ("total", "total_lsb"))}
     plot_bars(noise, 0.5, "LSB rms",
-              f"Noise per frame, range L at full scale, .noise estimate ({arguments.run})",
+              "Noise per frame, range L at full scale (model, estimate from .noise)",
               os.path.join(arguments.output, "noise.png"), "limit 0.5 LSB")
     return 0
 
