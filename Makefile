@@ -18,11 +18,20 @@ all: rtl layout
 # Logic
 # ------------------------------------------------------------------------------
 
-rtl: build/rtl/counter.vvp build/rtl/counter_cells.spice
+rtl: build/rtl/counter.vvp build/rtl/counter_verilated.so build/rtl/counter_cells.spice
 
 build/rtl/counter.vvp: rtl/counter.sv rtl/counter_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
+
+# Icarus's libvvp runs once in a process, so a deck with several transients
+# loads this Verilator model, which d_cosim builds afresh for each one.
+# vlnggen names its library after a .v source and so writes ".so" here.
+build/rtl/counter_verilated.so: rtl/counter.sv rtl/counter_cosim.sv
+	rm -rf build/rtl/verilator
+	mkdir -p build/rtl/verilator
+	cd build/rtl/verilator && ngspice vlnggen -- --top-module counter_cosim $(abspath $^)
+	mv build/rtl/verilator/.so $@
 
 build/rtl/counter_synth.json: rtl/counter.sv rtl/synth.tcl
 	mkdir -p $(@D)

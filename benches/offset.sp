@@ -40,6 +40,26 @@ Xbias     vdd 0 nb pb nc pc bias
 Csensor   iin      0        5p
 Xctia     vdd 0 iin vref out low high low high low low nb pb nc pc ctia
 Xcore     vdd 0 inp vth spike rst rstb iso isob boost nb core
+* counter clock pins, 16 of 2.77 fF in the kit's Liberty
+Cspike    spike    0        44f
+
+* ------------------------------------------------------------------------------
+* Counter
+* ------------------------------------------------------------------------------
+* SPIKE clocks the counter as in the product. Its XSPICE devices make ngspice
+* run the whole deck at trtol 1 (Design Failure Notes 4.1). FRAME is held low
+* because the bench reads the trip and not the count, so the count outputs
+* are left open. RESET_N is released at 3 us, once the bias is up.
+
+Vframe    frame    0        0
+Vresetn   reset_n  0        pwl(0 0 3u 0 3.001u {vdd})
+
+Abridge   [reset_n frame spike] [d_reset_n d_frame d_spike] to_digital
+* one threshold, so an edge never passes through the unknown state, which
+* Icarus would take as a second rising edge
+.model    to_digital adc_bridge(in_low=0.6 in_high=0.6)
+Acounter  [d_reset_n d_frame d_spike] [d_ovf d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] counter_rtl
+.model    counter_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/counter.vvp"]
 
 .control
 set num_threads=1

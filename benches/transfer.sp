@@ -36,6 +36,25 @@ Xpix      vdd 0 iin vref vth range spike pixel
 * counter clock pins, 16 of 2.77 fF in the kit's Liberty
 Cspike    spike    0        44f
 
+* ------------------------------------------------------------------------------
+* Counter
+* ------------------------------------------------------------------------------
+* SPIKE clocks the counter as in the product. Its XSPICE devices make ngspice
+* run the whole deck at trtol 1 (Design Failure Notes 4.1). FRAME is held low
+* because the bench reads the spike rate and not the count, so the count
+* outputs are left open. RESET_N is released with the sensor current.
+* The counter is the Verilator model of the RTL, because Icarus's libvvp runs
+* only once in a process and this deck runs ten transients.
+
+Vframe    frame    0        0
+Vresetn   reset_n  0        pwl(0 0 {sensor_on} 0 {sensor_on+1n} {vdd})
+
+Abridge   [reset_n frame spike] [d_reset_n d_frame d_spike] to_digital
+* one threshold, so an edge never passes through the unknown state
+.model    to_digital adc_bridge(in_low=0.6 in_high=0.6)
+Acounter  [d_reset_n d_frame d_spike] [d_ovf d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] counter_rtl
+.model    counter_rtl d_cosim simulation="$ROOT/build/rtl/counter_verilated.so"
+
 .control
 set num_threads=1
 save v(spike) v(xpix.xctia.inn) v(xpix.out) v(xpix.rst) v(vref)
