@@ -44,7 +44,8 @@ Cspike    spike    0        44f
 * because the bench reads the spike rate and not the count, so the count
 * outputs are left open. RESET_N is released with the sensor current.
 * The counter is the Verilator model of the RTL, because Icarus's libvvp runs
-* only once in a process and this deck runs ten transients.
+* once in a process and this deck runs ten transients (Design Failure Notes
+* 4.12).
 
 Vframe    frame    0        0
 Vresetn   reset_n  0        pwl(0 0 {sensor_on} 0 {sensor_on+1n} {vdd})

@@ -592,6 +592,28 @@ while it was designed, and are not part of CI.
    3 of 18 (``signoff sim`` with the option changed in a scratch copy of the
    configuration).
 
+   The transfer, reverse and offset benches now hold the counter in d_cosim
+   on SPIKE, as the product does, with FRAME held low and RESET_N released
+   once the bias is up, so ngspice runs them at a trtol of 1 as well. No
+   simulator option was changed. In ``signoff sim`` runs of commit 02945e4 on
+   the extracted core none of them stopped: the transfer bench ran its ten
+   runs at tt, ss_cold and ff_hot, the reverse bench its 190 us at every
+   corner, and all 30 offset samples at tt, samples 9 and 16 included. The
+   transfer bench read a linearity of 0.25, 2.45 and 0.43% (range L) and
+   0.32, 1.09 and 0.31% (range H), a full-scale ratio of 7.96, 8.49 and 7.89
+   and summing-node residues of 1.83, 0.57 and 3.19 mV (range L) and -2.12,
+   -1.71 and -2.12 mV (range H) at tt, ss_cold and ff_hot. The linearity
+   and ratio misses at ss_cold come from the measure window (note 4.13).
+   Every residue but range L at ss_cold misses its 1.5 mV. The residues
+   stay within 0.12 mV over the five currents of a range and did not move
+   with a tenth of the maximum step (range L at 50% at tt), so they belong
+   to the circuit (note 2.13). The reverse bench read a clamp of 541, 598
+   and 462 mV and a recovery of 71.3, 68.0 and 72.8 us, and the offset
+   samples a swing-error sigma of 3.21 mV (OTA 2.97 mV, comparator
+   1.85 mV). The stops are not mended by this. The benches complete only
+   at the tolerance that the counter brings, and the transfer bench took
+   152,599 to 177,624 timepoints a corner against its 40,000 (note 4.10).
+
 4.2 Timestep too small while the one-shot fires again
    The first offset bench held the comparator input above VTH for 10 us, so
    the one-shot fired again every 136 ns, and 24 of 30 samples stopped with
@@ -715,6 +737,14 @@ while it was designed, and are not part of CI.
    80 minutes, within CI's 120, though no such run was made. The whole
    ``.ci/run`` took 44 minutes on 8 cores, set by the frame bench.
 
+   With the counter in the transfer, reverse and offset benches (note 4.1)
+   a transfer run took 13,907 to 18,956 timepoints, against about 12,500
+   for a run that completed without it, so the bench took 166,589, 152,599
+   and 177,624 timepoints at tt, ss_cold and ff_hot, four times its budget
+   of 40,000, and 12 to 15 minutes of one core a corner. The reverse bench
+   took 33,469, 33,645 and 33,080 timepoints and about 3 minutes, and an
+   offset sample 2,593 to 2,717, within its 3,000, and about 15 seconds.
+
 4.11 Planted start-up fault without a value
    The start-up bench quit with an error where the core had not started, so
    the planted fault that returns the start-up hold capacitor to VDD gave
@@ -722,6 +752,36 @@ while it was designed, and are not part of CI.
    met to missed. A core that has not started by the end of the 60 us run
    now reads a start-up time of 60 us, the run length and a lower bound,
    which misses the 20 us limit (0.42 for the slow-ramp ratio).
+
+4.12 Counter in d_cosim hung in a second transient
+   With the counter in d_cosim on Icarus, a deck that runs a second
+   transient, after ``reset`` or not, warned of "mismatched
+   XSPICE/co-simulator input counts: 3/0" and then hung. libvvp can start
+   one simulation in a process ("This VVP simulation has already run and
+   can not be reused"), and its C++ unique symbols keep it loaded after
+   d_cosim closes it. A copy of libvvp under another name aborted in
+   ``codespace_init``, most likely because its exported functions bind to
+   the first copy's. The transfer bench runs ten transients, so it loads a
+   Verilator model of the same RTL (``build/rtl/counter_verilated.so``,
+   built by ``make rtl``), which d_cosim builds afresh for each transient.
+   ``tests/test_counter_verilated.py`` checks that it counts 4 and then 8
+   spikes in one frame of each of two transients. The benches with one
+   transient keep Icarus.
+
+4.13 Transfer runs at ss_cold measured across the start (open)
+   With every run complete at ss_cold (note 4.1), range L read 2.45% of
+   linearity and the full-scale ratio 8.49. At ss_cold the first spike
+   comes about 1.6 us later than at tt (6.8 us against 5.2 us at 90% of full
+   scale), and the period then rises for about six periods, from 0.71 to
+   1.30 us at 90% in range L, as the sensor node settles. The runs at 70 and
+   90% hold only eleven spikes, so the last ten periods span that settling.
+   Read over the last four periods of the same runs, the linearity is 0.52
+   and 0.34% (range L and H) and the ratio 7.89. A scratch copy of the
+   ss_cold deck with runs of 24 periods in place of 14, read by the bench's
+   own script, gave 0.54 and 0.34% and a ratio of 7.89, with the same
+   residues, at 25,145 to 28,489 timepoints a run. The bench's run length is
+   unchanged so far, so the linearity_l, linearity_h and fs_ratio rows are
+   missed at ss_cold.
 
 5 Drawn core
 ============
