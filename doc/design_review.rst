@@ -97,8 +97,9 @@ its severity, the change and the run that covers it.
        recover, about 60 periods, not one.
      - minor
      - Stated in the datasheet and predicted by the model.
-     - model run against a transistor run (not built yet, on the pending
-       list)
+     - the model bench's clamp level and the recovery record
+       (``doc/records/recovery.csv``, 66 to 76 periods at full scale),
+       against ``reverse_recovery`` of the reverse bench
    * - DR-10
      - A gain of 70 dB gives 0.66% of range-L error against 0.09% in
        range H.
@@ -110,7 +111,8 @@ its severity, the change and the run that covers it.
        sets near 95% of full scale.
      - minor
      - Stated in the datasheet, and restored by the gain trim that follows.
-     - model overflow prediction (not built yet, on the pending list)
+     - the model's overflow onset in ``doc/records/summary.csv``, 97% of
+       full scale at ff_hot
 
 2 Second review
 ===============
@@ -269,7 +271,8 @@ table are from that run, on the schematic.
      - minor
      - Stated in the datasheet with the model's onset at each corner until
        the gain trim.
-     - the model's overflow prediction (not built yet, on the pending list)
+     - the model's overflow onset at each corner
+       (``doc/records/summary.csv``), stated in the datasheet
    * - RV-9
      - The comparator's trip point moved with the boosted tail current, from
        3 mV below VTH at tt to 47 mV below at ff, 85 C and 1.08 V, which
@@ -305,7 +308,8 @@ recorded figures and the cells, without simulation.
      - serious
      - The term is in the linearity and ratio budgets and in the model's
        dead time, with Cc/gm1 taken from a block run at each corner.
-     - the model's agreement row (not built yet, on the pending list)
+     - ``cc_over_gm1_ns`` of the model bench at each corner and the
+       ``model_agreement`` row
    * - RV-11
      - The swing-error sizing left out the fold sinks, whose gm is about
        twice the input pair's, so the OTA alone came to about 4.2 mV.
@@ -324,7 +328,7 @@ recorded figures and the cells, without simulation.
        100 nA and couples under 1 fF of supply ripple, where a junction
        diode of the same drop coupled 90 fF (Design Failure Notes 2.14).
      - ``reverse_clamp`` and ``reverse_recovery`` (own rows, reverse bench),
-       and the model's recovery prediction (not built yet)
+       and the model's recovery record
    * - RV-13
      - The supply ripple's edges cost about 280 timepoints a microsecond, and
        a sensor started after the bias still charged 5 pF from 0 V.
@@ -343,4 +347,5 @@ recorded figures and the cells, without simulation.
        at ff_hot and only near 110% at ss_cold.
      - minor
      - The model states the onset at each corner until the gain trim.
-     - the model's overflow record (not built yet, on the pending list)
+     - the model's overflow record (``doc/records/summary.csv`` and
+       ``frames.csv``)

@@ -18,6 +18,9 @@ the boost, drops the boost while RST is still closed, opens RST and closes
 ISO last. A self-biased PTAT generator with start-up biases every block. The
 comparator and the one-shot are drawn as one cell, `core`, by a script with
 the kit's PCells, and every pixel bench simulates its extracted netlist.
+A Python model of the spike period, with its parameters taken from block
+simulations at each corner, predicts whole-frame counts, overflow, recovery
+and noise. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1 Block diagram
 
