@@ -64,8 +64,11 @@ save v(spike) v(xpix.xctia.inn) v(xpix.out) v(xpix.rst) v(vref)
 * Sweep
 * ------------------------------------------------------------------------------
 * Each run lasts fourteen periods after the sensor comes on and measures the
-* last ten, because the first ramp after power-up can take up to two periods. The maximum step is a fortieth of the period, so a slow ramp
-* costs no more timepoints than a fast one.
+* last ten, because the first ramp after power-up can take up to two
+* periods. The runs at 70 and 90% last twenty, because at ss_cold their
+* period rises over about six periods while the sensor node settles
+* (Design Failure Notes 4.13). The maximum step is a fortieth of the
+* period, so a slow ramp costs no more timepoints than a fast one.
 
 foreach rangesel 0 1
   alterparam rangesel = $rangesel
@@ -82,7 +85,11 @@ foreach rangesel 0 1
     alterparam isense = {$value}n
     reset
     let period = 1e-13 / ($fraction * 1e-9)
-    let stop = 3e-6 + 14 * period
+    let periods = 14
+    if $fraction >= 70
+      let periods = 20
+    end
+    let stop = 3e-6 + periods * period
     let step = period / 40
     tran 2n $&stop 0 $&step
     rusage tranpoints traniter
