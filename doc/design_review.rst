@@ -194,6 +194,10 @@ table are from that run, on the schematic.
        one-shot alone stops in 12 of 16 runs on the kit's PSP103 devices
        and in none on ngspice's BSIM4 stand-ins (``tests/cases/stops``);
        the cause is not yet located (Design Failure Notes 4.1 and 4.6).
+       In the sign-off run of commit 48ac5dd every bench completed every
+       run at every corner, 30 offset samples included, but only because
+       ngspice runs each bench that holds the counter at a truncation-error
+       tolerance of 1.
      - every bench completing at every corner without a truncation-error
        option
    * - RV-2
@@ -221,8 +225,10 @@ table are from that run, on the schematic.
        starts to fall (Design Failure Notes 2.13). Part of the fold and
        output sink boost is now held until RST opens, which damps a ring
        near 30 MHz after BOOST falls, and the reset bench's residues are
-       within 1.5 mV at every corner (Design Failure Notes 2.13). The rows
-       have no value while the transfer bench stops (RV-1).
+       within 1.5 mV at every corner (Design Failure Notes 2.13). In the
+       whole pixel the transfer bench reads 1.83, 0.57 and 3.19 mV in range
+       L and -2.12, -1.71 and -2.12 mV in range H at tt, ss_cold and ff_hot
+       (sign-off run of commit 48ac5dd), so both rows stay pending.
      - ``reset_residue_l``, ``reset_residue_h`` and ``fs_ratio`` at every
        corner
    * - RV-4

@@ -768,7 +768,7 @@ while it was designed, and are not part of CI.
    spikes in one frame of each of two transients. The benches with one
    transient keep Icarus.
 
-4.13 Transfer runs at ss_cold measured across the start (open)
+4.13 Transfer runs at ss_cold measured across the start
    With every run complete at ss_cold (note 4.1), range L read 2.45% of
    linearity and the full-scale ratio 8.49. At ss_cold the first spike
    comes about 1.6 us later than at tt (6.8 us against 5.2 us at 90% of full
@@ -779,9 +779,19 @@ while it was designed, and are not part of CI.
    and 0.34% (range L and H) and the ratio 7.89. A scratch copy of the
    ss_cold deck with runs of 24 periods in place of 14, read by the bench's
    own script, gave 0.54 and 0.34% and a ratio of 7.89, with the same
-   residues, at 25,145 to 28,489 timepoints a run. The bench's run length is
-   unchanged so far, so the linearity_l, linearity_h and fs_ratio rows are
-   missed at ss_cold.
+   residues, at 25,145 to 28,489 timepoints a run. A first try turned the
+   sensor on at 20 us, once the sensor node had settled, in place of 3 us:
+   that run stopped with "timestep too small" at 23.4 us in range H at
+   560 nA, ss_cold, and was reverted. The bench now runs twenty periods at
+   70 and 90% of full scale and fourteen elsewhere, so the last ten
+   periods begin after the settling. In the sign-off run of commit 48ac5dd
+   range L read 0.876% and range H 0.340% at ss_cold, with a ratio of
+   7.900, so the three rows are met there. At tt they read 0.457 and
+   0.322% with 7.898, and at ff_hot 0.411 and 0.306% with 7.896; range L
+   at tt had read 0.25% over fourteen periods, so it too was read inside
+   the settling before. The bench spent 196,960, 179,014 and 208,604
+   timepoints at tt, ss_cold and ff_hot, against 166,589, 152,599 and
+   177,624 over fourteen periods and a budget of 40,000 (note 4.10).
 
 5 Drawn core
 ============

@@ -132,7 +132,7 @@ def main():
     supply = {"range L": figure_by_corner(values, "supply_shift_l"),
               "range H": figure_by_corner(values, "supply_shift_h")}
     plot_bars(supply, 0.2, "period shift (%)",
-              f"Spike period under 50 mVpp, 10 MHz on VDD ({arguments.run})",
+              f"Spike period under 50 mVpp, 10 MHz on VDD\n({arguments.run})",
               os.path.join(arguments.output, "supply_shift.png"), "limit 0.2%")
 
     noise_rows = {row["corner"]: row for row in

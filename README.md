@@ -53,29 +53,33 @@ The blocks are listed below, one SPICE subcircuit a file in `cells/`.
 ## 2 Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-847d3cb ("Settling hold back in the OTA"), which runs `signoff run` whole on
-`signoff/core.toml` and `signoff/pixel.toml`. The corners are the
-specification's: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives)
-and ff_hot (ff, 1.32 V, 85 C, bcs passives). The bias, the OTA and the bank
-are schematics with the kit's junction areas and estimated wire loads, and
-the core is its extracted netlist (capacitance only) in every bench that
-holds it. The source column says which. "No value" marks a corner where
-ngspice stopped with "timestep too small" in one of the bench's runs, which
-voids the bench there (Design Failure Notes 4.1). Every row that is not met
-is on the pending list with its reason. Power and frame_count are specified
-at tt only.
+48ac5dd ("Transfer bench runs twenty periods at 70 and 90% of full scale"),
+which runs `signoff run` whole on `signoff/core.toml` and
+`signoff/pixel.toml`. The corners are the specification's: tt (1.2 V,
+27 C), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff, 1.32 V,
+85 C, bcs passives). The bias, the OTA and the bank are schematics with the
+kit's junction areas and estimated wire loads, and the core is its
+extracted netlist (capacitance only) in every bench that holds it. The
+model rows come from the Python model with its parameters taken from block
+simulations at the same corner, and the noise is an estimate from
+`.noise`. The source column says which. Every row that is not met is on
+the pending list with its figure. Power and frame_count are specified at
+tt only, and swing_error over 30 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|
-| linearity_l (% FS) | at most 1 | no value | no value | no value | pixel, extracted core | pending |
-| linearity_h (% FS) | at most 1 | no value | no value | no value | pixel, extracted core | pending |
-| fs_ratio | 7.76 to 8.24 | no value | no value | no value | pixel, extracted core | pending |
+| linearity_l (% FS) | at most 1 | 0.457 | 0.876 | 0.411 | pixel, extracted core | met |
+| linearity_h (% FS) | at most 1 | 0.322 | 0.340 | 0.306 | pixel, extracted core | met |
+| fs_ratio | 7.76 to 8.24 | 7.898 | 7.900 | 7.896 | pixel, extracted core | met |
 | comparator_delay (ns), pixel | at most 15 | 11.79 | 12.40 | 10.94 | extracted core | met |
 | comparator_delay (ns), core alone | at most 15 | 11.79 | 12.40 | 10.94 | extracted core | met |
 | supply_shift_l (%) | at most 0.2 | 0.429 | 0.272 | 0.299 | pixel, extracted core | pending |
 | supply_shift_h (%) | at most 0.2 | 0.070 | 0.070 | 0.050 | pixel, extracted core | met |
-| swing_error (mV, sigma of 30) | at most 4 | no value | | | pixel, extracted core | pending |
+| swing_error (mV, sigma of 30) | at most 4 | 3.21 | | | pixel, extracted core | met |
 | power (uW) | at most 13 | 12.64 | | | pixel, extracted core, counter cells | met |
+| noise (LSB rms, estimate from .noise) | at most 0.5 | 0.184 | 0.160 | 0.221 | model | met |
+| noise_stretch (LSB rms, estimate from .noise) | 0.25 | 0.184 | 0.160 | 0.221 | model | printed |
+| model_agreement (%) | at most 2 | 0.283 | 0.436 | 0.612 | model against pixel, extracted core | met |
 | frame_count | 450 to 550 | 484 | | | pixel, extracted core | met |
 | miscount (counts) | 0 | 0 | 0 | 0 | pixel, extracted core | met |
 | phase_margin_l (deg) | at least 60 | 90.1 | 91.3 | 89.7 | schematic | met |
@@ -83,44 +87,48 @@ at tt only.
 | phase_margin_reset (deg) | at least 60 | 72.8 | 73.1 | 67.7 | schematic | met |
 | startup_time (us) | at most 20 | 2.29 | 2.69 | 1.95 | schematic | met |
 | startup_slow | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic | met |
-| ripple_out_l (mVpp, own row) | at most 8 | 8.59 | 12.47 | 9.97 | pixel, extracted core | pending |
-| reset_residue_l (mV, own row) | -1.5 to 1.5 | no value | no value | no value | pixel, extracted core | pending |
-| reset_residue_h (mV, own row) | -1.5 to 1.5 | no value | no value | no value | pixel, extracted core | pending |
-| reverse_clamp (mV, own row) | at most 700 | no value | no value | 462 | pixel, extracted core | pending |
-| reverse_recovery (us, own row) | at most 90 | no value | no value | 72.8 | pixel, extracted core | pending |
-| noise, model_agreement | | not built | | | | pending |
-| logic_failures | 0 | 0 | | | RTL in Icarus | met |
-| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | met |
+| logic_failures (frames, 97 checked) | 0 | 0 | | | RTL in Icarus | met |
+| logic_reset (unknown output bits) | 0 | 0 | | | RTL in Icarus | met |
 | flow_setup (ns, slow and fast, 5% derate) | at least 0 | 275.48 | | | routed counter | met |
 | flow_hold (ns, slow and fast, 5% derate) | at least 0 | 0.154 | | | routed counter | met |
 | flow_route (violations) | 0 | 0 | | | routed counter | met |
+| ripple_out_l (mVpp, own row) | at most 8 | 8.59 | 12.47 | 9.97 | pixel, extracted core | pending |
+| reset_residue_l (mV, own row) | -1.5 to 1.5 | 1.83 | 0.57 | 3.19 | pixel, extracted core | pending |
+| reset_residue_h (mV, own row) | -1.5 to 1.5 | -2.12 | -1.71 | -2.12 | pixel, extracted core | pending |
+| reverse_clamp (mV, own row) | at most 700 | 541 | 598 | 462 | pixel, extracted core | met |
+| reverse_recovery (us, own row) | at most 90 | 71.3 | 68.0 | 72.8 | pixel, extracted core | met |
 
 The core's own configuration passed whole (SIGNOFF PASS: DRC, LVS,
 extraction, the comparator delay at every corner and its planted fault).
-In the pixel's run the planted start-up fault was caught. The transfer bench
-stopped in 6, 8 and 6 of its ten runs at tt, ss_cold and ff_hot, and the
-reverse bench at every corner; at tt and ff_hot it stopped after its
-measures, which read IIN 541 and 462 mV above VDD and a recovery of 71.3 and
-72.8 us. Of the 30 offset samples, samples 9 and 16 stopped; the other 28
-give a swing-error sigma of 3.28 mV, with the OTA at 3.07 mV and the
-comparator at 1.87 mV, read from the samples' logs. The OTA's settling
-hold, which damps the reset loop's ring, raised that sigma from 1.88 mV
-and the power from 12.23 uW (Design Failure Notes 2.13). The power is
-12.13 uW for the pixel and 0.52 uW for the counter. The supply bench now
-holds its ripple at zero until the first edge and runs 26 us, so its ten
-periods follow the sensor node's settling (Design Failure Notes 2.8).
+In the pixel's configuration every bench completed every run at every
+corner, the 30 offset samples included, and its three planted faults were
+caught. That run ended in SIGNOFF FAIL only because six rows of the
+pending list of that commit were met and had to be removed, which the
+list below has done. Of the
+specification's rows, supply_shift_l misses its limit at every corner; of
+the project's own rows, ripple_out_l misses at every corner,
+reset_residue_l at tt and ff_hot and reset_residue_h at every corner. The
+reset bench, which drives the CTIA through its reset sequence from
+sources, reads the residues within 1.5 mV at every corner (table below),
+so the whole pixel with the extracted one-shot leaves about 1 mV more than
+that bench; the cause is not yet found (Design Failure Notes 2.13). The
+transfer bench now runs twenty periods at 70 and 90% of full scale, so
+its last ten periods follow the sensor node's settling at ss_cold (Design
+Failure Notes 4.13). The 30 offset samples give an OTA share of 2.97 mV
+and a comparator share of 1.85 mV.
 
-The benches also print figures that have no row. The reset bench, which
-drives the CTIA through its reset sequence from PWL sources, is not run by
-`signoff run`, because no row reads it, and its figures below come from
-`signoff sim signoff/pixel.toml reset` at each corner on the same circuits.
-The others come from the run above.
+The benches also print figures that have no row. The reset bench is not
+run by `signoff run`, because no row reads it, and its figures below come
+from `signoff sim signoff/pixel.toml reset` at each corner on the same
+circuits. The others come from the run above.
 
 | Recorded figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
+| full-scale current, range L / H (nA) | 105.3 / 831.4 | 116.0 / 916.4 | 94.6 / 747.1 |
 | DC gain of the OTA (dB) | 110.2 | 110.9 | 97.9 |
 | OTA input noise at 1 kHz, estimate from .noise (nV/rtHz) | 455 | 428 | 487 |
 | OTA white input noise, estimate from .noise (nV/rtHz) | 95.3 | 92.1 | 99.8 |
+| noise per frame, white / flicker part, estimate from .noise (LSB) | 0.123 / 0.137 | 0.103 / 0.123 | 0.149 / 0.164 |
 | leakage into the summing node (pA) | -5.6 | -0.8 | -61.1 |
 | comparator trip on a 10 mV/us ramp, from VTH (mV) | 0.41 | 0.62 | 0.10 |
 | comparator trip on a 0.4 V/us ramp, from VTH (mV) | 6.52 | 6.95 | 5.80 |
@@ -132,29 +140,36 @@ The others come from the run above.
 
 Each bench prints its transient timepoints, accepted and rejected, read from
 ngspice's `rusage`. The table gives the sum over each corner's runs against
-the simulation budget, and a sample's figure for the offset bench. A bench whose runs stopped spent fewer timepoints
-than it would have.
+the simulation budget of the architecture, and a sample's figure for the
+offset bench. The model bench's figure holds its block runs and its four
+spike runs of the whole pixel.
 
 | Bench | Budget a corner | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| transfer | 40,000 | 61,927 (6 of 10 runs stopped) | 34,613 (8 stopped) | 50,227 (6 stopped) |
+| transfer | 40,000 | 196,960 | 179,014 | 208,604 |
 | supply | 120,000 | 374,734 | 354,037 | 395,001 |
 | pixel | 50,000 | 101,367 | 92,225 | 106,070 |
 | frame | 170,000 | 635,952 | | |
-| offset | 3,000 a sample | 1,582 at most | | |
-| power | 10,000 | 7,108 | | |
+| offset | 3,000 a sample | 2,593 to 2,717 | | |
+| power | 10,000 | 7,099 | | |
 | comparator | 10,000 | 5,679 | 5,419 | 5,902 |
 | startup | 10,000 | 4,112 | 4,112 | 4,095 |
-| reverse | | 5,301 (stopped) | 1,246 (stopped) | 6,328 (stopped) |
+| model | 30,000 | 30,914 | 31,039 | 32,288 |
+| reverse | | 33,469 | 33,645 | 33,080 |
 
-The whole `.ci/run` took 44 minutes on 8 cores, set by the frame bench. The
-pixel bench now counts frames of 10 us and costs about 60% of what it did,
-and the supply bench's longer runs cost about 60% more. A steady-state
+The whole `.ci/run` took 55 minutes on 8 cores, set by the frame bench
+(40 minutes of one core) and the supply bench (27 to 30 minutes of one
+core a corner). Summed from the run folders' file times, the ngspice runs
+of the pixel's configuration took 208 minutes of one core, and the model
+bench with its planted fault about 21 more, so a 2-core machine needs at
+least about 116 minutes, with almost no margin to CI's 120-minute limit.
+No run on 2 cores was made. Only the comparator, start-up and power
+benches and an offset sample are within their budgets. A steady-state
 spike still costs several times the budget's 250 timepoints, because
 ngspice lowers its truncation-error tolerance in every bench that holds
-the counter (Design Failure Notes 4.1 and 4.10). The benches' runs summed
-to 160 minutes of one core, so a 2-core machine needs at least 80 minutes,
-within CI's 120; no run on 2 cores was made.
+the counter (Design Failure Notes 4.1 and 4.10), and the transfer bench's
+longer runs at 70 and 90% of full scale (Design Failure Notes 4.13) cost
+about 18% more than before.
 
 ## 3 Layout of the core
 
