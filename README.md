@@ -103,8 +103,10 @@ extraction, the comparator delay at every corner and its planted fault).
 In the pixel's configuration every bench completed every run at every
 corner, the 30 offset samples included, and its three planted faults were
 caught. That run ended in SIGNOFF FAIL only because six rows of the
-pending list of that commit were met and had to be removed, which the
-list below has done. Of the
+pending list of that commit were met and had to be removed. A second run
+of `.ci/run` on a clean clone of commit 35b8324, with those rows removed,
+gave the same figures and ended in SIGNOFF OPEN, with the four rows below
+on the pending list, in 50 minutes on 8 cores. Of the
 specification's rows, supply_shift_l misses its limit at every corner; of
 the project's own rows, ripple_out_l misses at every corner,
 reset_residue_l at tt and ff_hot and reset_residue_h at every corner. The
