@@ -105,9 +105,9 @@ corner, the 30 offset samples included, and its three planted faults were
 caught. That run ended in SIGNOFF FAIL only because six rows of the
 pending list of that commit were met and had to be removed. A second run
 of `.ci/run` on a clean clone of commit 35b8324, with those rows removed,
-gave the same figures and ended in SIGNOFF OPEN, with the four rows below
-on the pending list, in 50 minutes on 8 cores. Of the
-specification's rows, supply_shift_l misses its limit at every corner; of
+gave the same figures and ended in SIGNOFF OPEN in 50 minutes on 8 cores.
+Its open items are the four rows of the pending list. Of the
+specification's rows, supply_shift_l misses its limit at every corner. Of
 the project's own rows, ripple_out_l misses at every corner,
 reset_residue_l at tt and ff_hot and reset_residue_h at every corner. The
 reset bench, which drives the CTIA through its reset sequence from
