@@ -825,9 +825,9 @@ The items below are not met and stand on the sign-off's pending list
    * - ripple_out_l
      - 8.59 mVpp at tt, 12.47 mVpp at ss_cold and 9.97 mVpp at ff_hot against 8 mVpp (sign-off run of commit 48ac5dd), from the OTA's local pole pair near 35 MHz, with seven damping attempts recorded (Design Failure Notes 2.8)
    * - reset_residue_l
-     - 1.83 mV at tt and 3.19 mV at ff_hot against at most 1.5 mV in the transfer bench, 0.57 mV at ss_cold (sign-off run of commit 48ac5dd); the reset bench, which drives the CTIA from sources, reads 0.60, 0.00 and 1.28 mV; the ring after BOOST falls has four recorded attempts (Design Failure Notes 2.13)
+     - 1.83 mV at tt and 3.19 mV at ff_hot against at most 1.5 mV in the transfer bench, 0.57 mV at ss_cold (sign-off run of commit 48ac5dd); the reset bench, which drives the CTIA from sources, reads 0.60, 0.00 and 1.28 mV; the excess is the RST edge's feedthrough before the inverter-driven RSTB dummies move; two reset switches for the seven parallel units in place of seven met both rows at every corner but lost the transfer bench's operating point at ss_cold, so it was not kept (Design Failure Notes 2.13)
    * - reset_residue_h
-     - -2.12 mV at tt, -1.71 mV at ss_cold and -2.12 mV at ff_hot against at least -1.5 mV in the transfer bench (sign-off run of commit 48ac5dd); the reset bench reads -1.08, -0.78 and -0.79 mV; the ring after BOOST falls has four recorded attempts (Design Failure Notes 2.13)
+     - -2.12 mV at tt, -1.71 mV at ss_cold and -2.12 mV at ff_hot against at least -1.5 mV in the transfer bench (sign-off run of commit 48ac5dd); the reset bench reads -1.08, -0.78 and -0.79 mV; the same RST edge feedthrough and the same attempt as reset_residue_l (Design Failure Notes 2.13)
 
 Three further points are known and have no row. Most benches are over the
 timepoint budget of the architecture (table in the README), because ngspice

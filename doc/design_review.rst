@@ -228,7 +228,8 @@ table are from that run, on the schematic.
        within 1.5 mV at every corner (Design Failure Notes 2.13). In the
        whole pixel the transfer bench reads 1.83, 0.57 and 3.19 mV in range
        L and -2.12, -1.71 and -2.12 mV in range H at tt, ss_cold and ff_hot
-       (sign-off run of commit 48ac5dd), so both rows stay pending.
+       (sign-off run of commit 48ac5dd), because the row reads the RST
+       edge before the RSTB dummies move, so both rows stay pending.
      - ``reset_residue_l``, ``reset_residue_h`` and ``fs_ratio`` at every
        corner
    * - RV-4

@@ -369,6 +369,49 @@ while it was designed, and are not part of CI.
    read up to 1.3 mV nearer zero, but only because their gates slowed the
    bench's RST edge and so moved the reading.
 
+   In the sign-off run of commit 48ac5dd the transfer bench, the whole
+   pixel on the extracted core, read 1.83, 0.57 and 3.19 mV in range L and
+   -2.12, -1.71 and -2.12 mV in range H at tt, ss_cold and ff_hot, about
+   1 mV beyond the reset bench. Scratch copies of its deck, one run at 50%
+   of full scale each, reproduce these figures. Read 2 ns before RST starts
+   to fall, the summing node is within 0.6 mV of VREF at every corner in
+   both benches, so the settling is the same and the difference lies in
+   the RST edge itself. The row reads where RST passes 90% of VDD. In the
+   reset bench RSTB is the ideal complement of RST and has already risen
+   to 0.12 V there, but in the pixel RSTB comes from an inverter and is
+   still at 0 V, reaching 10% of VDD 130 to 300 ps later, and the
+   extracted core's RST falls from 90 to 10% in 0.21 to 0.36 ns against
+   the bench's 0.8 ns. Until the dummies move, the reset gates' share of
+   the edge is uncompensated. In range L the seven parked units' switches
+   push it into VREF through the parking switches and the bench's 1 kohm
+   VREF source (VREF
+   -2.57 mV at the reading at tt, -12 mV at its peak), and in range H the
+   eight switches push it onto the summing node. BOOST timing, the sensor
+   node, ISO and NB were ruled out, and a slower RST fall (1.62 to 1.80 mV
+   in range L at tt) did not help. Driving RST through a pass gate from
+   the same node as RSTB's inverter moved the reading by about 0.05 mV per
+   ps of skew, and its best sizing still read 2.82 and -1.86 mV at ff_hot.
+
+   The seven units of range H share both plates, so their seven reset
+   switches are in parallel. With two of them in place of seven, the
+   transfer bench (``signoff sim``, extracted core) read 0.435 and
+   -0.770 mV at tt, 0.031 and -0.619 mV at ss_cold, and 1.114 and
+   -0.556 mV at ff_hot, all within their limit, with the reset margin at
+   72.8, 73.1 and 67.9 deg, the reset bench within 0.8 mV, the comparator
+   delay unchanged, 12.648 uW at tt and a swing-error sigma of 3.68 mV
+   over 30 samples. One switch left 10.99 mV in range H at ss_cold in the
+   reset bench, because the units had not discharged when RST opened, and
+   four read 2.02 mV in range L at ff_hot. With two switches, however, the
+   transfer bench's operating point at ss_cold was not found (gmin and
+   source stepping failed), and ngspice's transient start left IIN at
+   0.145 V in place of 0.35 V. The runs then spent eight or nine spikes
+   recovering, so range L read 7.12% of linearity and the ratio 8.375.
+   The settled period was unchanged. Whether the operating point is found
+   varied with the switches' total width without a pattern (found at 0.5,
+   2 and 3.5 um, not at 1, 1.5 and 7 x 0.15 um), and its failing node was
+   not located, so the change was not kept and both residue rows stay
+   pending.
+
 2.14 Clamp diode coupled the supply ripple into the packet
    The first clamp on IIN was a 12 x 12 um p+ to n-well diode, sized for a
    0.69 V drop at 100 nA and -20 C. Its 90 fF between IIN and VDD put 4.6 fC

@@ -112,8 +112,14 @@ the project's own rows, ripple_out_l misses at every corner,
 reset_residue_l at tt and ff_hot and reset_residue_h at every corner. The
 reset bench, which drives the CTIA through its reset sequence from
 sources, reads the residues within 1.5 mV at every corner (table below),
-so the whole pixel with the extracted one-shot leaves about 1 mV more than
-that bench; the cause is not yet found (Design Failure Notes 2.13). The
+and the whole pixel with the extracted one-shot leaves about 1 mV more.
+The row reads where RST passes 90% of VDD, before the dummies on RSTB,
+which an inverter drives, have moved, so part of the RST edge is still
+uncompensated there. Two reset switches for the seven units of range H,
+which are in parallel, met both rows at every corner in `signoff sim`
+runs, but the transfer bench's operating point at ss_cold was then not
+found and its range-L linearity read 7.12%, so that change was not kept
+(Design Failure Notes 2.13). The
 transfer bench now runs twenty periods at 70 and 90% of full scale, so
 its last ten periods follow the sensor node's settling at ss_cold (Design
 Failure Notes 4.13). The 30 offset samples give an OTA share of 2.97 mV
