@@ -319,7 +319,7 @@ the model gives 0.34 to 0.44%, where the transfer bench reads 0.31 to
      - ss_cold
      - ff_hot
      - Source
-   * - comparator delay, 10 mV overdrive step (ns)
+   * - comparator delay, 10 mV overdrive step from VTH − 100 mV (ns)
      - at most 15
      - 11.79
      - 12.40
@@ -570,7 +570,7 @@ re-fire period is printed there.
      - 380
      -
      - 279
-   * - comparator delay, 10 mV overdrive step
+   * - comparator delay, 10 mV overdrive step from VTH − 100 mV
      - 11.79
      - 12.40
      - 10.94
@@ -578,6 +578,9 @@ re-fire period is printed there.
      - 16.34
      - 17.48
      - 14.47
+
+The step starts from VTH − 100 mV, inside the boost window. A step from
+the reset level starts the tail at its rest current and misses 15 ns.
 
 The comparator's trip point sits 0.41, 0.62 and 0.10 mV above VTH on a
 10 mV/us ramp and 6.52, 6.95 and 5.80 mV above it on the range-L full-scale

@@ -356,3 +356,10 @@ recorded figures and the cells, without simulation.
      - The model states the onset at each corner until the gain trim.
      - the model's overflow record (``doc/records/summary.csv`` and
        ``frames.csv``)
+   * - RV-16
+     - The datasheet did not name where the delay's 10 mV step starts. The
+       tail is boosted only in a window below VTH, so the start decides the
+       figure.
+     - minor
+     - The start, VTH − 100 mV, is named.
+     - ``comparator_delay``

@@ -71,8 +71,8 @@ tt only, and swing_error over 30 fixed-seed samples at tt.
 | linearity_l (% FS) | at most 1 | 0.457 | 0.876 | 0.411 | pixel, extracted core | met |
 | linearity_h (% FS) | at most 1 | 0.322 | 0.340 | 0.306 | pixel, extracted core | met |
 | fs_ratio | 7.76 to 8.24 | 7.898 | 7.900 | 7.896 | pixel, extracted core | met |
-| comparator_delay (ns), pixel | at most 15 | 11.79 | 12.40 | 10.94 | extracted core | met |
-| comparator_delay (ns), core alone | at most 15 | 11.79 | 12.40 | 10.94 | extracted core | met |
+| comparator_delay, 10 mV overdrive step from VTH − 100 mV (ns), pixel | at most 15 | 11.79 | 12.40 | 10.94 | extracted core | met |
+| comparator_delay, 10 mV overdrive step from VTH − 100 mV (ns), core alone | at most 15 | 11.79 | 12.40 | 10.94 | extracted core | met |
 | supply_shift_l (%) | at most 0.2 | 0.429 | 0.272 | 0.299 | pixel, extracted core | pending |
 | supply_shift_h (%) | at most 0.2 | 0.070 | 0.070 | 0.050 | pixel, extracted core | met |
 | swing_error (mV, sigma of 30) | at most 4 | 3.21 | | | pixel, extracted core | met |
